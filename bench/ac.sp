@@ -1,0 +1,24 @@
+pigwide ac: small-signal gain and bandwidth through the balun
+.include ../spice/lna.spice
+.include fixture.inc
+
+vsupply supply 0 dc {vdd}
+venable enable 0 dc {vdd}
+vsource source 0 dc 0 ac 1
+vcm ctap 0 dc 0
+xbalun source ctap inp inn balun
+xloadp outp mixer_load
+xloadn outn mixer_load
+
+.control
+set num_threads=1
+set filetype=binary
+save v(inp) v(inn) v(outp) v(outn) v(xlna.csp) v(xlna.csn) v(xlna.xcs.g1p) v(xlna.xcs.g4p)
+ac dec 40 1k 20g
+let csp = v(xlna.csp)
+let csn = v(xlna.csn)
+let g1p = v(xlna.xcs.g1p)
+let g4p = v(xlna.xcs.g4p)
+write ac.raw v(inp) v(inn) v(outp) v(outn) csp csn g1p g4p
+.endc
+.end

@@ -1,0 +1,36 @@
+pigwide kick: ringing after supply and input kicks, and the supply admittance
+.include ../spice/lna.spice
+.include fixture.inc
+
+vsupply supply 0 dc {vdd} ac 1
+venable enable 0 dc {vdd}
+vsource source 0 dc 0
+vcm ctap 0 dc 0
+xbalun source ctap inp inn balun
+xloadp outp mixer_load
+xloadn outn mixer_load
+
+* 1 pC into the supply pin, 0.1 pC into the input pin
+ikick_supply 0 vdd_lna dc 0 pulse(0 10m 10n 10p 10p 100p)
+ikick_input 0 inp dc 0 pulse(0 1m 20n 10p 10p 100p)
+
+.control
+set num_threads=1
+set filetype=binary
+save v(outp) v(outn) v(vdd_lna) i(vsupply)
+
+tran 10p 1u 0 10p
+write kick.raw v(outp) v(outn)
+
+* The feed is shorted for the admittance, so the source drives the pin. Dividing
+* by the pin voltage removes what is left of it. The reset comes first because
+* an op straight after the transient can end in ngspice's transient fallback.
+reset
+alter lfeed = 1e-15
+alter rfeed = 1e-3
+ac dec 40 1meg 5g
+let ysupply = -i(vsupply) / v(vdd_lna)
+settype admittance ysupply
+write kick_ac.raw ysupply
+.endc
+.end

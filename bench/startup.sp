@@ -1,0 +1,42 @@
+pigwide startup: supply ramps, a supply dip and an en cycle from zero
+.include ../spice/lna.spice
+.include fixture.inc
+
+* 10 us ramp, dip at 100 us back with a 100 ns ramp at 101 us, en low from
+* 200 us to 230 us. Each segment runs 100 us, well past the 50 us allowed for
+* settling, so that the current at its end is the final one.
+vsupply supply 0 dc 0 pwl(0 0 10u {vdd} 100u {vdd} 100.1u 0 101u 0 101.1u {vdd})
+venable enable 0 dc 0 pwl(0 0 10u {vdd} 100u {vdd} 100.1u 0 101u 0 101.1u {vdd}
++ 200u {vdd} 200.001u 0 230u 0 230.001u {vdd})
+vsource source 0 dc 0
+vcm ctap 0 dc 0
+xbalun source ctap inp inn balun
+xloadp outp mixer_load
+xloadn outn mixer_load
+
+.control
+set num_threads=1
+set filetype=binary
+save i(vsupply) v(en) v(inp) v(inn) v(outp)
+save v(xlna.cgp) v(xlna.cgn) v(xlna.xcg.g2p) v(xlna.xcg.g2n)
+save v(xlna.xcs.g1p) v(xlna.xcs.d1p) v(xlna.xout.g5p)
+
+tran 5n 330u
+
+let isupply = -i(vsupply)
+let stress_m2p_gd = v(xlna.xcg.g2p) - v(xlna.cgp)
+let stress_m2p_gs = v(xlna.xcg.g2p) - v(inp)
+let stress_m2n_gd = v(xlna.xcg.g2n) - v(xlna.cgn)
+let stress_m2n_gs = v(xlna.xcg.g2n) - v(inn)
+let stress_m1p_gd = v(xlna.xcs.g1p) - v(xlna.xcs.d1p)
+let stress_m1p_gs = v(xlna.xcs.g1p)
+let stress_m5p_gd = v(xlna.xout.g5p) - v(outp)
+let stress_m5p_gs = v(xlna.xout.g5p)
+
+* untyped, so they are written under their own names rather than as i() and v()
+settype notype isupply stress_m2p_gd stress_m2p_gs stress_m2n_gd stress_m2n_gs
+settype notype stress_m1p_gd stress_m1p_gs stress_m5p_gd stress_m5p_gs
+write startup.raw isupply v(en) stress_m2p_gd stress_m2p_gs stress_m2n_gd stress_m2n_gs
++ stress_m1p_gd stress_m1p_gs stress_m5p_gd stress_m5p_gs
+.endc
+.end

@@ -1,0 +1,399 @@
+"""Figures from simulated waveforms and spectra, as plain numpy functions."""
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+
+# Band edges such as 1 GHz land a few ulp off in a decade sweep, so coverage
+# is judged with this relative slack.
+AXIS_SLACK = 1e-6
+
+
+class MeasurementError(Exception):
+    """A figure can't be made from the data at hand."""
+
+
+def db10(power_ratio):
+    return 10.0 * np.log10(power_ratio)
+
+
+def db20(magnitude):
+    return 20.0 * np.log10(np.abs(magnitude))
+
+
+# Axes and windows
+
+
+def _increasing(axis, what):
+    axis = np.real(np.asarray(axis, dtype=complex)).astype(float)
+    if axis.size < 2:
+        raise MeasurementError(f"{what} has fewer than two points")
+    if not np.all(np.isfinite(axis)):
+        raise MeasurementError(f"{what} is not finite")
+    if np.any(np.diff(axis) <= 0):
+        raise MeasurementError(f"{what} is not strictly increasing")
+    return axis
+
+
+def _frequency_axis(freq):
+    freq = _increasing(freq, "frequency axis")
+    if freq[0] <= 0:
+        raise MeasurementError("frequency axis does not start above zero")
+    return freq
+
+
+def _time_series(time, signal):
+    """Time and signal with repeated time points dropped (ngspice repeats breakpoints)."""
+    time = np.real(np.asarray(time, dtype=complex)).astype(float)
+    signal = np.asarray(signal)
+    if time.size != signal.size:
+        raise MeasurementError("time and signal differ in length")
+    keep = np.concatenate(([True], np.diff(time) != 0))
+    return _increasing(time[keep], "time axis"), signal[keep]
+
+
+def _inside(axis, point, what):
+    low, high = axis[0], axis[-1]
+    if point < low - AXIS_SLACK * abs(low) or point > high + AXIS_SLACK * abs(high):
+        raise MeasurementError(f"{what} {point:g} is outside the data ({low:g} to {high:g})")
+    return min(max(point, low), high)
+
+
+def _finite(values, what):
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{what} is not finite (NaN or infinite)")
+    return values
+
+
+def value_at_log_frequency(freq, values, frequency):
+    """A real curve interpolated linearly on log frequency."""
+    freq = _frequency_axis(freq)
+    values = np.asarray(values, dtype=float)
+    point = _inside(freq, frequency, "frequency")
+    value = float(np.interp(np.log10(point), np.log10(freq), values))
+    return _finite(value, f"value at {frequency:g} Hz")
+
+
+def _log_band(freq, values, low, high):
+    """Points from low to high, with the band edges interpolated on log frequency."""
+    freq = _frequency_axis(freq)
+    values = np.asarray(values, dtype=float)
+    if not low < high:
+        raise MeasurementError(f"empty band {low:g} to {high:g} Hz")
+    low = _inside(freq, low, "band edge")
+    high = _inside(freq, high, "band edge")
+    inner = (freq > low) & (freq < high)
+    band_freq = np.concatenate(([low], freq[inner], [high]))
+    band_values = np.concatenate(
+        (
+            [np.interp(np.log10(low), np.log10(freq), values)],
+            values[inner],
+            [np.interp(np.log10(high), np.log10(freq), values)],
+        )
+    )
+    _finite(band_values, f"curve from {low:g} to {high:g} Hz")
+    return band_freq, band_values
+
+
+def _time_window(time, signal, start, end):
+    """Points from start to end, with the window edges interpolated linearly."""
+    time, signal = _time_series(time, signal)
+    if not start < end:
+        raise MeasurementError(f"empty time window {start:g} to {end:g} s")
+    start = _inside(time, start, "window start")
+    end = _inside(time, end, "window end")
+    inner = (time > start) & (time < end)
+    window_time = np.concatenate(([start], time[inner], [end]))
+    window_signal = np.concatenate(
+        ([np.interp(start, time, signal)], signal[inner], [np.interp(end, time, signal)])
+    )
+    return window_time, _finite(window_signal, f"signal from {start:g} to {end:g} s")
+
+
+# Worst-case pickers
+
+
+def highest_in_band(freq, values, low, high):
+    """Highest value from low to high and the frequency where it sits."""
+    band_freq, band_values = _log_band(freq, values, low, high)
+    index = int(np.argmax(band_values))
+    return float(band_values[index]), float(band_freq[index])
+
+
+def lowest_in_band(freq, values, low, high):
+    """Lowest value from low to high and the frequency where it sits."""
+    band_freq, band_values = _log_band(freq, values, low, high)
+    index = int(np.argmin(band_values))
+    return float(band_values[index]), float(band_freq[index])
+
+
+def largest_magnitude(named_signals):
+    """Name, value and index of the largest |value| over several named signals."""
+    if not named_signals:
+        raise MeasurementError("no signals to pick from")
+    best = None
+    for name, values in named_signals.items():
+        magnitude = np.abs(np.real(np.asarray(values)))
+        _finite(magnitude, f"signal {name}")
+        index = int(np.argmax(magnitude))
+        if best is None or magnitude[index] > best[1]:
+            best = (name, float(magnitude[index]), index)
+    return best
+
+
+# Crossings
+
+
+def _first_fall(positions, values, level, what):
+    """Interpolated position where values first fall to level, scanning from the first point."""
+    if values[0] <= level:
+        raise MeasurementError(f"{what}: already at or below {level:g} at the start")
+    below = values <= level
+    if not below.any():
+        raise MeasurementError(f"{what}: no crossing of {level:g} in the swept range")
+    index = int(np.argmax(below))
+    _finite(values[: index + 1], what)
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return positions[index - 1] + fraction * (positions[index] - positions[index - 1])
+
+
+def first_crossing_above(freq, curve, start, level):
+    """Lowest frequency above start where the curve falls to level (log-frequency interpolation)."""
+    freq = _frequency_axis(freq)
+    curve = np.asarray(curve, dtype=float)
+    start = _inside(freq, start, "start frequency")
+    above = freq > start
+    positions = np.concatenate(([np.log10(start)], np.log10(freq[above])))
+    values = np.concatenate(([np.interp(np.log10(start), np.log10(freq), curve)], curve[above]))
+    what = f"crossing above {start:g} Hz"
+    return float(10 ** _first_fall(positions, values, level, what))
+
+
+def last_crossing_below(freq, curve, start, level):
+    """Highest frequency below start where the curve is at level (log-frequency interpolation)."""
+    freq = _frequency_axis(freq)
+    curve = np.asarray(curve, dtype=float)
+    start = _inside(freq, start, "start frequency")
+    below = freq < start
+    positions = np.concatenate(([np.log10(start)], np.log10(freq[below])[::-1]))
+    values = np.concatenate(([np.interp(np.log10(start), np.log10(freq), curve)], curve[below][::-1]))
+    what = f"crossing below {start:g} Hz"
+    return float(10 ** _first_fall(positions, values, level, what))
+
+
+# Noise
+
+
+def noise_factor(input_power_density, source_ohms=75.0):
+    """Noise factor from input-referred noise (V^2/Hz), with the source at 290 K."""
+    return np.asarray(input_power_density) / (4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms)
+
+
+def noise_figure_db(input_power_density, source_ohms=75.0):
+    return db10(noise_factor(input_power_density, source_ohms))
+
+
+def device_noise(contributions):
+    """Output noise power of each device, from ngspice's per-device noise vectors.
+
+    ngspice writes a total per device (onoise_r1, onoise.m.x1.xm1.msky130_fd_pr__nfet_01v8)
+    and one vector per generator, named as the total plus '_' or '.' and a suffix
+    (onoise_r1_thermal, onoise.m.x1.xm1.msky130_fd_pr__nfet_01v8.id). Generators are
+    leaves, so a device is any name that others extend, or that nothing extends
+    and that extends nothing.
+    """
+    names = {}
+    for name, power in contributions.items():
+        lowered = name.lower()
+        for prefix in ("onoise_", "onoise."):
+            if lowered.startswith(prefix):
+                names[lowered[len(prefix):]] = np.asarray(power, dtype=float)
+                break
+    names.pop("spectrum", None)
+
+    parents = {}
+    for name in names:
+        candidates = [
+            other
+            for other in names
+            if len(other) < len(name) and name.startswith(other) and name[len(other)] in "_."
+        ]
+        if candidates:
+            parents[name] = max(candidates, key=len)
+
+    extended = set(parents.values())
+    return {
+        name: power
+        for name, power in names.items()
+        if name in extended or name not in parents
+    }
+
+
+def noise_shares(device_power, total_power):
+    """Share of the total output noise power of each device, largest first."""
+    total_power = float(total_power)
+    if not total_power > 0:
+        raise MeasurementError("output noise power is not positive")
+    shares = [(name, float(power) / total_power) for name, power in device_power.items()]
+    return sorted(shares, key=lambda item: item[1], reverse=True)
+
+
+# S-parameters
+
+
+def s_matrix(lookup, ports):
+    """Stack S_i_j vectors into an array of shape (points, ports, ports); lookup(name) gives a vector."""
+    rows = [[np.asarray(lookup(f"S_{row + 1}_{column + 1}")) for column in range(ports)] for row in range(ports)]
+    return np.moveaxis(np.array(rows, dtype=complex), -1, 0)
+
+
+def differential_two_port(freq, s_single, z0=(37.5, 37.5, 2000.0, 2000.0)):
+    """Sdd of a 4-port whose ports 1 and 2 form the input pair and 3 and 4 the output pair.
+
+    Returns the 2x2 Sdd array per frequency and the differential reference impedances.
+    """
+    import skrf
+
+    freq = _frequency_axis(freq)
+    s_single = np.asarray(s_single, dtype=complex)
+    if s_single.shape != (freq.size, 4, 4):
+        raise MeasurementError(f"expected a 4-port S matrix, got shape {s_single.shape}")
+    _finite(s_single, "S-parameters")
+
+    # skrf 2.x pairs consecutive ports (0 with 1, 2 with 3) and puts the
+    # differential modes first, so our port order needs no renumbering.
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), s=s_single, z0=np.array(z0, dtype=float))
+    network.se2gmm(p=2)
+    return network.s[:, :2, :2], np.real(network.z0[:, :2])
+
+
+def rollett_k(s_two_port):
+    import skrf
+
+    s_two_port = np.asarray(s_two_port, dtype=complex)
+    points = s_two_port.shape[0]
+    network = skrf.Network(frequency=skrf.Frequency.from_f(np.arange(1, points + 1), unit="Hz"), s=s_two_port, z0=50)
+    return np.asarray(network.stability, dtype=float)
+
+
+def _determinant(s):
+    return s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+
+
+def mu_factor(s_two_port):
+    """Edwards-Sinsky mu at the input; above 1 means unconditionally stable."""
+    s = np.asarray(s_two_port, dtype=complex)
+    delta = _determinant(s)
+    numerator = 1 - np.abs(s[:, 0, 0]) ** 2
+    denominator = np.abs(s[:, 1, 1] - delta * np.conj(s[:, 0, 0])) + np.abs(s[:, 0, 1] * s[:, 1, 0])
+    return numerator / denominator
+
+
+def b1_factor(s_two_port):
+    """B1 = 1 + |S11|^2 - |S22|^2 - |D|^2, positive together with K > 1 for unconditional stability."""
+    s = np.asarray(s_two_port, dtype=complex)
+    return 1 + np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 - np.abs(_determinant(s)) ** 2
+
+
+# Tones
+
+
+def tone_phasors(time, signal, frequencies, window):
+    """Complex peak amplitudes of tones over the last window seconds of a transient.
+
+    The window must hold whole periods of every tone, so a rectangular window is exact.
+    """
+    time, signal = _time_series(time, signal)
+    signal = np.real(signal)
+    end = time[-1]
+    start = end - window
+    if window <= 0 or start < time[0] - AXIS_SLACK * window:
+        raise MeasurementError(f"window of {window * 1e9:g} ns does not fit in the run of {(end - time[0]) * 1e9:g} ns")
+
+    bins = []
+    for frequency in frequencies:
+        cycles = frequency * window
+        if abs(cycles - round(cycles)) > 1e-6 * max(cycles, 1) or round(cycles) < 1:
+            raise MeasurementError(f"window of {window * 1e9:g} ns holds no whole number of {frequency / 1e6:g} MHz periods")
+        bins.append(int(round(cycles)))
+
+    # Resample with a cubic spline at 64 points per period of the highest
+    # tone or more, and no coarser than the simulator's own steps, so that
+    # harmonics do not alias onto the tones.
+    from scipy.interpolate import CubicSpline
+
+    first = max(int(np.searchsorted(time, start)) - 3, 0)
+    raw_points = int(np.count_nonzero(time >= start))
+    points = max(raw_points, 64 * max(bins))
+    points += points % 2
+    spline = CubicSpline(time[first:], _finite(signal[first:], "signal in the window"))
+    samples = spline(start + window * np.arange(points) / points)
+
+    spectrum = np.fft.rfft(samples) / points
+    if max(bins) >= spectrum.size - 1:
+        raise MeasurementError("resampled window too coarse for the tones")
+    return np.array([2 * spectrum[index] for index in bins])
+
+
+def available_power_dbm(amplitude, source_ohms=75.0):
+    """Available power of a source of open-circuit peak amplitude, in dBm."""
+    return float(db10(amplitude**2 / (8 * source_ohms) / 1e-3))
+
+
+def two_tone_levels(time, signal, tone_low, tone_high, window):
+    """Mean of the two fundamentals and the larger IM3 product, both in dB of volts peak."""
+    im3_low = 2 * tone_low - tone_high
+    im3_high = 2 * tone_high - tone_low
+    amplitudes = np.abs(tone_phasors(time, signal, [tone_low, tone_high, im3_low, im3_high], window))
+    if np.any(amplitudes == 0):
+        raise MeasurementError("a tone or IM3 product is exactly zero")
+    levels = db20(amplitudes)
+    return float(np.mean(levels[:2])), float(np.max(levels[2:]))
+
+
+def iip3_dbm(input_dbm, fundamental_db, im3_db):
+    return input_dbm + (fundamental_db - im3_db) / 2
+
+
+def im3_slope(low_dbm, high_dbm, im3_low_db, im3_high_db):
+    if high_dbm == low_dbm:
+        raise MeasurementError("the two IIP3 runs have the same input power")
+    return (im3_high_db - im3_low_db) / (high_dbm - low_dbm)
+
+
+# Time-domain figures
+
+
+def time_average(time, signal, start, end):
+    window_time, window_signal = _time_window(time, np.real(signal), start, end)
+    return float(np.trapezoid(window_signal, window_time) / (end - start))
+
+
+def peak_to_peak(time, signal, start, end):
+    _, window_signal = _time_window(time, np.real(signal), start, end)
+    return float(np.max(window_signal) - np.min(window_signal))
+
+
+def settle_time(time, signal, start, end, tolerance=0.05, tail_fraction=0.1):
+    """Time from start until the signal enters and stays within tolerance of its final value.
+
+    The final value is the mean of the last tail_fraction of the segment, and the
+    signal must be settled over all of that tail. Returns the settle time and the
+    final value.
+    """
+    tail_start = end - tail_fraction * (end - start)
+    final = time_average(time, signal, tail_start, end)
+    window_time, window_signal = _time_window(time, np.real(signal), start, end)
+    band = tolerance * abs(final)
+    outside = np.abs(window_signal - final) > band
+    if not outside.any():
+        return 0.0, final
+
+    last = int(np.flatnonzero(outside)[-1])
+    if window_time[last] >= tail_start:
+        raise MeasurementError(f"signal does not settle between {start:g} and {tail_start:g} s")
+    edge = final + np.copysign(band, window_signal[last] - final)
+    fraction = (edge - window_signal[last]) / (window_signal[last + 1] - window_signal[last])
+    crossing = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
+    return float(crossing - start), final

@@ -1,0 +1,310 @@
+"""Turns a bench's raw files into figures: python3 -m pigwide.post BENCH [options]."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasurementError
+from .rawfile import RawFileError, read_plot
+
+TONE_LOW = 450e6
+TONE_HIGH = 460e6
+FUNCTION_TONE = 500e6
+
+
+class Report:
+    """Figures and text lines, printed only once every figure has been made."""
+
+    def __init__(self):
+        self.figures = []
+        self.notes = []
+
+    def figure(self, name, value):
+        value = float(value)
+        if not np.isfinite(value):
+            raise MeasurementError(f"figure {name} is not finite ({value})")
+        self.figures.append((name, value + 0.0))
+
+    def note(self, text):
+        if "=" in text:
+            raise ValueError("a text line must not look like a figure")
+        self.notes.append(text)
+
+    def lines(self):
+        return self.notes + [f"{name} = {value:.6g}" for name, value in self.figures]
+
+
+def differential(plot, positive, negative):
+    return plot.vector(positive) - plot.vector(negative)
+
+
+# Benches
+
+
+def post_ac(folder, options, report):
+    plot = read_plot(folder / "ac.raw", ["frequency", "inp", "inn", "outp", "outn", "csp", "csn", "g1p", "g4p"])
+    freq = plot.scale()
+    vin = differential(plot, "inp", "inn")
+    gain = measure.db20(differential(plot, "outp", "outn") / vin)
+
+    gain_db = measure.value_at_log_frequency(freq, gain, 500e6)
+    level = gain_db - 3
+    peak, peak_freq = measure.highest_in_band(freq, gain, 10e6, 10e9)
+    report.figure("gain_db", gain_db)
+    report.figure("f_high_ghz", measure.first_crossing_above(freq, gain, 500e6, level) / 1e9)
+    report.figure("f_low_mhz", measure.last_crossing_below(freq, gain, 500e6, level) / 1e6)
+    report.figure("peaking_db", max(peak - gain_db, 0.0))
+    report.note(f"highest gain {peak:.3f} dB at {peak_freq / 1e6:.4g} MHz")
+
+    common_source = np.abs(differential(plot, "csp", "csn") / vin)
+    ratio_m1 = np.abs(plot.vector("g1p") / plot.vector("inp"))
+    ratio_m4 = np.abs(plot.vector("g4p") / plot.vector("inp"))
+    for suffix, frequency in (("", 500e6), ("_40m", 40e6)):
+        report.figure(f"a_cs{suffix}", measure.value_at_log_frequency(freq, common_source, frequency))
+        report.figure(f"ratio_m1{suffix}", measure.value_at_log_frequency(freq, ratio_m1, frequency))
+        report.figure(f"ratio_m4{suffix}", measure.value_at_log_frequency(freq, ratio_m4, frequency))
+
+
+def post_noise(folder, options, report):
+    plot = read_plot(folder / "noise.raw", ["frequency", "inoise_spectrum", "onoise_spectrum"])
+    freq = plot.scale()
+    nf = measure.noise_figure_db(plot.power_density("inoise_spectrum"), options.source_ohms)
+
+    worst, worst_freq = measure.highest_in_band(freq, nf, 40e6, 1e9)
+    report.figure("nf_max_db", worst)
+    report.note(f"highest noise figure at {worst_freq / 1e6:.4g} MHz")
+    for name, frequency in (("nf_500m_db", 500e6), ("nf_40m_db", 40e6), ("nf_1g_db", 1e9)):
+        report.figure(name, measure.value_at_log_frequency(freq, nf, frequency))
+
+    contributions = {
+        name: plot.power_density(name)
+        for name in plot.names()
+        if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"
+    }
+    if not contributions:
+        report.note("no per-device noise vectors in noise.raw")
+        return
+    devices = measure.device_noise(contributions)
+    total = plot.power_density("onoise_spectrum")
+    for label, frequency in (("40 MHz", 40e6), ("1 GHz", 1e9)):
+        at_total = measure.value_at_log_frequency(freq, total, frequency)
+        at_devices = {name: measure.value_at_log_frequency(freq, power, frequency) for name, power in devices.items()}
+        shares = measure.noise_shares(at_devices, at_total)
+        largest = ", ".join(f"{name} {share:.1%}" for name, share in shares[:3])
+        report.note(f"largest output noise at {label}: {largest}")
+        report.note(f"all {len(shares)} devices add up to {sum(share for _, share in shares):.1%} of the output noise at {label}")
+
+
+def post_sparam(folder, options, report):
+    names = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
+    plot = read_plot(folder / "sp.raw", ["frequency"] + names)
+    freq = plot.scale()
+    sdd, z0 = measure.differential_two_port(freq, measure.s_matrix(plot.vector, 4))
+    report.note(f"differential references {z0[0, 0]:g} and {z0[0, 1]:g} ohm")
+
+    s11, s11_freq = measure.highest_in_band(freq, measure.db20(sdd[:, 0, 0]), 40e6, 1e9)
+    report.figure("s11_max_db", s11)
+    report.note(f"highest Sdd11 at {s11_freq / 1e6:.4g} MHz")
+
+    for name, values in (
+        ("k_min", measure.rollett_k(sdd)),
+        ("mu_min", measure.mu_factor(sdd)),
+        ("b1_min", measure.b1_factor(sdd)),
+    ):
+        lowest, lowest_freq = measure.lowest_in_band(freq, values, 10e6, 10e9)
+        report.figure(name, lowest)
+        report.note(f"lowest {name.split('_')[0]} at {lowest_freq / 1e6:.4g} MHz")
+
+    report.figure("s21_500m_db", measure.value_at_log_frequency(freq, measure.db20(sdd[:, 1, 0]), 500e6))
+
+
+def post_iip3(folder, options, report):
+    if options.low_dbm is None or options.high_dbm is None:
+        raise MeasurementError("iip3 needs --low-dbm and --high-dbm")
+    window = options.window_ns * 1e-9
+
+    levels = {}
+    for run, input_dbm in (("low", options.low_dbm), ("high", options.high_dbm)):
+        plot = read_plot(folder / f"iip3_{run}.raw", ["time", "outp", "outn"])
+        vout = np.real(differential(plot, "outp", "outn"))
+        fundamental, im3 = measure.two_tone_levels(plot.scale(), vout, TONE_LOW, TONE_HIGH, window)
+        levels[run] = (input_dbm, fundamental, im3)
+        report.note(f"{run} run at {input_dbm:g} dBm per tone: fundamentals {fundamental:.2f} dBV, worse IM3 {im3:.2f} dBV")
+
+    report.figure("iip3_dbm", measure.iip3_dbm(*levels["low"]))
+    report.figure("iip3_high_dbm", measure.iip3_dbm(*levels["high"]))
+    report.figure(
+        "im3_slope",
+        measure.im3_slope(levels["low"][0], levels["high"][0], levels["low"][2], levels["high"][2]),
+    )
+
+
+def post_function(folder, options, report):
+    plot = read_plot(folder / "function.raw", ["time", "inp", "inn", "outp", "outn", "vsupply", "isupply"])
+    time = plot.scale()
+    window = options.window_ns * 1e-9
+
+    vin = measure.tone_phasors(time, np.real(differential(plot, "inp", "inn")), [FUNCTION_TONE], window)[0]
+    vout = measure.tone_phasors(time, np.real(differential(plot, "outp", "outn")), [FUNCTION_TONE], window)[0]
+    if vin == 0:
+        raise MeasurementError("no 500 MHz tone at the input pins")
+    report.figure("gain_db", measure.db20(abs(vout) / abs(vin)))
+
+    end = time[-1]
+    power = plot.real("vsupply") * plot.real("isupply")
+    report.figure("power_mw", measure.time_average(time, power, end - window, end) * 1e3)
+    report.figure("supply_ma", measure.time_average(time, plot.real("isupply"), end - window, end) * 1e3)
+
+
+def post_startup(folder, options, report):
+    if options.events is None or options.off is None:
+        raise MeasurementError("startup needs --events and --off")
+    events = options.events
+    off_start, off_end = options.off
+    plot = read_plot(folder / "startup.raw", ["time", "isupply"])
+    time = plot.scale()
+    current = plot.real("isupply")
+    run_end = time[-1]
+
+    if any(later <= earlier for earlier, later in zip(events, events[1:])):
+        raise MeasurementError("--events must be increasing")
+    if events[0] < time[0] or events[-1] >= run_end:
+        raise MeasurementError(f"--events must lie inside the run ({time[0]:g} to {run_end:g} s)")
+    if not time[0] <= off_start < off_end <= run_end:
+        raise MeasurementError(f"--off must be an interval inside the run ({time[0]:g} to {run_end:g} s)")
+
+    # A segment also ends where en falls, so that the off current is never
+    # taken as the final value of the event before it.
+    settles = []
+    for index, event in enumerate(events):
+        ends = [run_end]
+        if index + 1 < len(events):
+            ends.append(events[index + 1])
+        if off_start > event:
+            ends.append(off_start)
+        settle, final = measure.settle_time(time, current, event, min(ends))
+        settles.append(settle)
+        report.note(f"event at {event * 1e6:g} us settles in {settle * 1e6:.3f} us to {final * 1e3:.4g} mA")
+
+    report.figure("settle_us", max(settles) * 1e6)
+    report.figure("on_ma", final * 1e3)
+    report.figure("off_ua", measure.time_average(time, current, (off_start + off_end) / 2, off_end) * 1e6)
+
+    stress = {name: plot.real(name) for name in plot.names() if name.startswith("stress_")}
+    if not stress:
+        raise MeasurementError("startup.raw holds no stress_ vectors")
+    name, value, index = measure.largest_magnitude(stress)
+    report.figure("stress_max_v", value)
+    report.note(f"largest device voltage in {name} at {time[index] * 1e6:.4g} us")
+
+
+def post_kick(folder, options, report):
+    plot = read_plot(folder / "kick.raw", ["time", "outp", "outn"])
+    time = plot.scale()
+    end = time[-1]
+    swings = {name: measure.peak_to_peak(time, plot.real(name), end - 100e-9, end) for name in ("outp", "outn")}
+    report.figure("ring_mv", max(swings.values()) * 1e3)
+
+    admittance = read_plot(folder / "kick_ac.raw", ["frequency", "ysupply"])
+    lowest, lowest_freq = measure.lowest_in_band(
+        admittance.scale(), np.real(admittance.vector("ysupply")), 1e6, 5e9
+    )
+    report.figure("yre_min_ms", lowest * 1e3)
+    report.note(f"lowest supply conductance at {lowest_freq / 1e6:.4g} MHz")
+
+
+def post_mismatch(folder, options, report):
+    plot = read_plot(folder / "mismatch.raw", ["frequency", "vcm", "outp", "outn", "csp"])
+    freq = plot.scale()
+    drive = plot.vector("vcm")
+    for name, response in (
+        ("acd_db", differential(plot, "outp", "outn")),
+        ("csp_cm_db", plot.vector("csp")),
+        ("outp_cm_db", plot.vector("outp")),
+    ):
+        report.figure(name, measure.value_at_log_frequency(freq, measure.db20(response / drive), 500e6))
+
+
+BENCHES = {
+    "ac": post_ac,
+    "noise": post_noise,
+    "sparam": post_sparam,
+    "iip3": post_iip3,
+    "function": post_function,
+    "startup": post_startup,
+    "kick": post_kick,
+    "mismatch": post_mismatch,
+}
+
+
+# Command line
+
+
+def seconds_list(text):
+    try:
+        values = [float(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of times in seconds: {text}")
+    if not values:
+        raise argparse.ArgumentTypeError("empty list of times")
+    return values
+
+
+def interval(text):
+    values = seconds_list(text)
+    if len(values) != 2:
+        raise argparse.ArgumentTypeError(f"expected START,END in seconds: {text}")
+    return values
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", type=Path, help="folder with the raw files (default: $SIGNOFF_DIR)")
+
+    top = argparse.ArgumentParser(prog="python3 -m pigwide.post", description="Print a bench's figures as 'name = number'.")
+    benches = top.add_subparsers(dest="bench", required=True)
+    for name in ("ac", "sparam", "kick", "mismatch"):
+        benches.add_parser(name, parents=[common])
+
+    noise = benches.add_parser("noise", parents=[common])
+    noise.add_argument("--source-ohms", type=float, default=75.0)
+
+    iip3 = benches.add_parser("iip3", parents=[common])
+    iip3.add_argument("--low-dbm", type=float, required=True, help="available power per tone of the low run")
+    iip3.add_argument("--high-dbm", type=float, required=True, help="available power per tone of the high run")
+    iip3.add_argument("--window-ns", type=float, default=200.0)
+
+    function = benches.add_parser("function", parents=[common])
+    function.add_argument("--window-ns", type=float, default=20.0)
+
+    startup = benches.add_parser("startup", parents=[common])
+    startup.add_argument("--events", type=seconds_list, required=True, help="event times in seconds, t1,t2,...")
+    startup.add_argument("--off", type=interval, required=True, help="en-low interval in seconds, START,END")
+    return top
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"pigwide.post {options.bench}: no folder given (--dir or SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+
+    report = Report()
+    try:
+        with np.errstate(all="ignore"):
+            BENCHES[options.bench](Path(folder), options, report)
+    except (RawFileError, MeasurementError) as error:
+        print(f"pigwide.post {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(report.lines()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

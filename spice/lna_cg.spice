@@ -1,0 +1,20 @@
+* lna_cg: gate-boosted common-gate input pair
+.subckt lna_cg inp inn cgp cgn csp csn vb_cg vdd vss
+
+* common-gate pair
+* gm2 = 1/(Rs (1 + A)), about 4.1 mS at 0.4 mA; L = 0.3 keeps its flicker residual small
+XM2P cgp g2p inp vss sky130_fd_pr__nfet_01v8 W=36 L=0.3 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+XM2N cgn g2n inn vss sky130_fd_pr__nfet_01v8 W=36 L=0.3 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+
+* loads, RL1 = A Rs for cancellation
+XRL1P vdd cgp vss sky130_fd_pr__res_high_po w=5.73 l=2.35
+XRL1N vdd cgn vss sky130_fd_pr__res_high_po w=5.73 l=2.35
+
+* gate boost from the own half's CS output, 8x the M2 gate load
+XC2P g2p csp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC2N g2n csn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* gate bias, its noise cancels with the M2 channel noise
+XRB2P vb_cg g2p vss sky130_fd_pr__res_high_po w=0.35 l=160
+XRB2N vb_cg g2n vss sky130_fd_pr__res_high_po w=0.35 l=160
+.ends lna_cg

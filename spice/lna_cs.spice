@@ -1,0 +1,48 @@
+* lna_cs: common-source pair with PMOS current reuse and cascode
+.subckt lna_cs inp inn csp csn vb_cs vb_casc en vdd vss
+
+* M1, NMOS at L = 0.5 against flicker at 40 MHz, gm/ID about 8 at 6 mA
+XM1P d1p g1p vss vss sky130_fd_pr__nfet_01v8 W=420 L=0.5 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8
+XM1N d1n g1n vss vss sky130_fd_pr__nfet_01v8 W=420 L=0.5 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8
+
+* M3 cascode, keeps the M1 Miller capacitance off the pins
+XM3P csp vb_casc d1p vss sky130_fd_pr__nfet_01v8 W=276 L=0.15 nf=23 ad=41.76 as=41.76 pd=295 ps=295
+XM3N csn vb_casc d1n vss sky130_fd_pr__nfet_01v8 W=276 L=0.15 nf=23 ad=41.76 as=41.76 pd=295 ps=295
+
+* M4, PMOS carries the larger share of gm since it has little flicker noise
+* two halves, because the kit's model bins end near 1000 um
+XM4PA csp g4p vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.15 nf=29 ad=87 as=87 pd=608.7 ps=608.7
+XM4PB csp g4p vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.15 nf=29 ad=87 as=87 pd=608.7 ps=608.7
+XM4NA csn g4n vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.15 nf=29 ad=87 as=87 pd=608.7 ps=608.7
+XM4NB csn g4n vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.15 nf=29 ad=87 as=87 pd=608.7 ps=608.7
+
+* coupling, 5x the gate load with Miller counted
+XC1P g1p inp sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+XC1N g1n inn sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+XC4P g4p inp sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+XC4N g4n inn sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+
+* gate bias, 500k so that their noise stays small at 40 MHz
+XRB1P vb_cs g1p vss sky130_fd_pr__res_high_po w=0.35 l=537
+XRB1N vb_cs g1n vss sky130_fd_pr__res_high_po w=0.35 l=537
+XRB4P cmcs g4p vss sky130_fd_pr__res_high_po w=0.35 l=537
+XRB4N cmcs g4n vss sky130_fd_pr__res_high_po w=0.35 l=537
+
+* RL2, two 200 ohm units per side
+XRL2P1 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+XRL2P2 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+XRL2N1 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+XRL2N2 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+
+* RL2 centre to vdd, about 60 pF so the CS pair sees RL2 in common mode too
+XDC1 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC2 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC3 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC4 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC5 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC6 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC7 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+
+* power-down, holds the centre at vdd so M4, and M6 through csp and csn, carry no current
+XMEN cmcs en vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends lna_cs

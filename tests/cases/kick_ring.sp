@@ -1,0 +1,19 @@
+* outputs with a decaying and a lasting 1 GHz ring, and a supply admittance of -1 mS
+* outp rings 1 mV and decays with 100 ns, outn keeps 0.5 mV of amplitude (1 mV peak-to-peak).
+Bop outp 0 v=0.9+1m*exp(-time/100n)*sin(2*3.141592653589793*1e9*time)
+Bon outn 0 v=0.9+0.5m*sin(2*3.141592653589793*1e9*time)
+Vdd vdd 0 dc 0 ac 1
+Rload vdd 0 1k
+Gnegative vdd 0 vdd 0 -2m
+Rbranch vdd mid 200
+Cbranch mid 0 10p
+.control
+set num_threads=1
+set filetype=binary
+tran 10p 1u 0 10p
+write kick.raw v(outp) v(outn)
+ac dec 20 1e5 10e9
+let ysupply = -i(vdd)/v(vdd)
+write kick_ac.raw ysupply
+.endc
+.end
