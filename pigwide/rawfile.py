@@ -12,7 +12,9 @@ class RawFileError(Exception):
 
 
 def _bare(name):
-    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+    if name[:2] in ("v(", "i(") and name.endswith(")"):
+        return name[2:-1]
+    return name
 
 
 class Plot:
@@ -31,7 +33,7 @@ class Plot:
     def key(self, name):
         wanted = name.strip().lower()
         bare = _bare(wanted)
-        for candidate in (wanted, bare, f"v({bare})"):
+        for candidate in (wanted, bare, f"v({bare})", f"i({bare})"):
             if candidate in self.vectors:
                 return candidate
         return None

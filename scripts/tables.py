@@ -22,7 +22,7 @@ DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 LENGTHS = [0.15, 0.3, 0.5, 1.0]
 WIDTH = 10.0
 VDS = 0.6
-VGS_POINTS = [round(0.30 + 0.025 * i, 3) for i in range(37)]
+VGS_POINTS = [round(0.30 + 0.025 * i, 3) for i in range(61)]
 
 
 def header(corner):
@@ -68,10 +68,11 @@ def deck(corner, device):
 
 
 def run(corner, device, folder):
+    # same compatibility mode as the sign-off runs, which moves res_high_po and FET currents by a few percent
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     path = folder / f"{device}_{corner}.sp"
     path.write_text(deck(corner, device))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            timeout=1800)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {path}:\n{result.stderr[-2000:]}")
     points, noise = {}, {}
@@ -108,7 +109,7 @@ def run(corner, device, folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/tables")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)

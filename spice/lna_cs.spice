@@ -22,11 +22,11 @@ XC1N g1n inn sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 XC4P g4p inp sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 XC4N g4n inn sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 
-* gate bias, 500k so that their noise stays small at 40 MHz
-XRB1P vb_cs g1p vss sky130_fd_pr__res_high_po w=0.35 l=537
-XRB1N vb_cs g1n vss sky130_fd_pr__res_high_po w=0.35 l=537
-XRB4P cmcs g4p vss sky130_fd_pr__res_high_po w=0.35 l=537
-XRB4N cmcs g4n vss sky130_fd_pr__res_high_po w=0.35 l=537
+* gate bias, 150k keeps their noise small at 40 MHz and the start-up short
+XRB1P vb_cs g1p vss sky130_fd_pr__res_high_po w=0.35 l=160
+XRB1N vb_cs g1n vss sky130_fd_pr__res_high_po w=0.35 l=160
+XRB4P cmcs g4p vss sky130_fd_pr__res_high_po w=0.35 l=160
+XRB4N cmcs g4n vss sky130_fd_pr__res_high_po w=0.35 l=160
 
 * RL2, two 200 ohm units per side
 XRL2P1 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24

@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each failure met while bringing up the LNA, with its cause and fix.
+
+Coupling capacitor C1 at half its value
+---------------------------------------
+
+The first ac run gave a pin-to-gate ratio of 0.77 for M1, where 0.9 was expected.
+C1 had been drawn as 45 um by 45 um, which is 4 pF at the kit's 2 fF/um2 and not
+the intended 8 pF. C1 is now 63 um by 63 um and the ratio is 0.84 at 500 MHz
+(ac bench, tt).
+
+No model for a 1150 um PMOS
+---------------------------
+
+ngspice stopped with "could not find a valid modelname" once M4 grew to
+1150 um. The kit's pfet_01v8 bins end near a total width of 1000 um. M4 is now
+two parallel instances of 580 um in each half.
+
+Common-source gain of 2.9 instead of 5
+--------------------------------------
+
+With RL2 = 55 ohm, A came out at 2.85. M4 at L = 0.15 um has gm ro of only
+about 8, so its output resistance (about 170 ohm) shunts RL2. RL2 was raised to
+100 ohm a side and A is now 5.0 at 500 MHz (ac bench, tt).
+
+Source resistor not at 290 K in the noise bench
+-----------------------------------------------
+
+With ``temp=16.85`` on the 75 ohm source, a lone 75 ohm source into a 75 ohm
+load read NF = 3.40 dB instead of 3.01 dB. ngspice 45 sets the resistance from
+that instance temperature but takes the noise temperature as TNOM plus the
+given value, which is 317 K. The noise deck now sets the source's ``dtemp`` to
+16.85 C less the circuit temperature after an operating point, and
+``tests/test_source_temperature.py`` checks the bench's own setting at -40,
+27 and 85 C.
+
+Start-up of 60 to 80 us
+-----------------------
+
+The first whole-LNA start-up bench settled in 58 to 81 us against the 50 us
+limit (sign-off run of the four corners). vb_cs was ramped through 400 kohm and
+10 pF, and M1's gate followed through a further 500 kohm and 9 pF. Because M1's
+current is exponential in vb_cs near threshold, reaching 5% of the final
+current takes four to five of those time constants. The ramp resistor is now
+100 kohm and RB1 and RB4 are 150 kohm.
