@@ -1,12 +1,15 @@
-* 75 ohm source alone, with the source temperature setting of the bench fixture
+* 75 ohm source alone, held at 290 K the way the noise bench holds it
 .temp CIRCUIT_TEMP
+.subckt balun source out
+rsource source out 75
+.ends
 Vin src 0 dc 0 ac 1
-Rs src out 75 SOURCE_TEMP
-.noise v(out) Vin dec 5 10e6 1e9 1
+xbalun src out balun
 .control
 set num_threads=1
 set filetype=binary
-run
+SOURCE_TEMPERATURE_LINES
+noise v(out) Vin dec 5 10e6 1e9 1
 setplot noise1
 write noise.raw
 .endc
