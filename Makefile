@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCH ?= function
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sim function test signoff crossings clean
+.PHONY: all setup tables sim function test signoff plots clean
 
 all: tables test signoff
 
@@ -35,6 +35,12 @@ signoff: setup
 	@status=0; for config in $(CONFIGS); do \
 	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || status=1; \
 	done; exit $$status
+
+# doc/curves_tt.png, committed with this generator
+plots: setup
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml ac --corner tt
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml noise --corner tt
+	$(PYTHON) scripts/plot_curves.py
 
 clean:
 	rm -rf build

@@ -51,6 +51,9 @@ fast_cold. The worst corner is named.
 | NF at tt (stretch) | 3.0 dB max | 3.77 dB, missed | tt |
 | common-mode conversion, 30 seeds (stretch) | -30 dB max | -13.2 dB, missed | tt |
 
+![Gain and NF at tt](doc/curves_tt.png)
+
+The curves are from the ac and noise benches at tt, plotted by `make plots`.
 Rows still open, with their reasons, are listed in `signoff/pending`, which CI
 prints.
 
