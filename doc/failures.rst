@@ -45,3 +45,42 @@ limit (sign-off run of the four corners). vb_cs was ramped through 400 kohm and
 current is exponential in vb_cs near threshold, reaching 5% of the final
 current takes four to five of those time constants. The ramp resistor is now
 100 kohm and RB1 and RB4 are 150 kohm.
+
+Bias start-up latch that never started
+--------------------------------------
+
+The first start-up circuit of lna_bias was a latch with no static current. On
+both supply ramps, leakage through the wide PMOS mirror set it to its done
+state while vdd was still low, so the core stayed at zero current. It was
+replaced by a static sense of the NMOS gate, which pulls the PMOS gates down
+while that gate is low.
+
+Start-up stalled at slow_cold
+-----------------------------
+
+The second start-up injected current from vdd into the NMOS gate through a
+device whose gate sat on the PMOS gate line. At slow_cold the high threshold of
+the long pfet_01v8 left too little voltage between the two lines, and the core
+crept up at nA currents. The start-up now pulls the PMOS gate line to vss
+instead.
+
+Start-up branch leaking while the core runs
+-------------------------------------------
+
+The sense pull-up leaked 46 nA at fast_cold with the core running. A series
+PMOS gated by vb_casc now cuts it to 5.5 nA (bias block bench, fast_cold).
+
+M1 replica off at the real drain voltage
+----------------------------------------
+
+A plain diode-connected M1 replica sets the gate voltage at a drain voltage
+near 0.85 V, while M1 works at 0.3 V, so M1 carried 4.5 mA instead of 5 mA.
+The replica now sits under a replica of the cascode M3, which holds its drain
+where M1's is.
+
+MOS capacitor longer than the model bins
+----------------------------------------
+
+An nfet_01v8 capacitor at L = 30 um stopped ngspice with "could not find a
+valid modelname". The kit's bins end at L = 20 um, so the bias capacitors use
+L = 20 um or less.
