@@ -75,40 +75,29 @@ def value_at_log_frequency(freq, values, frequency):
     return _finite(value, f"value at {frequency:g} Hz")
 
 
+def _cut(axis, values, start, end, what, position=lambda x: x):
+    """Points of values from start to end on axis, with both edges interpolated in position(axis)."""
+    if not start < end:
+        raise MeasurementError(f"empty {what} {start:g} to {end:g}")
+    start = _inside(axis, start, f"{what} start")
+    end = _inside(axis, end, f"{what} end")
+    inner = (axis > start) & (axis < end)
+    edge = lambda point: np.interp(position(point), position(axis), values)
+    cut_axis = np.concatenate(([start], axis[inner], [end]))
+    cut_values = np.concatenate(([edge(start)], values[inner], [edge(end)]))
+    return cut_axis, _finite(cut_values, f"{what} from {start:g} to {end:g}")
+
+
 def _log_band(freq, values, low, high):
     """Points from low to high, with the band edges interpolated on log frequency."""
     freq = _frequency_axis(freq)
-    values = np.asarray(values, dtype=float)
-    if not low < high:
-        raise MeasurementError(f"empty band {low:g} to {high:g} Hz")
-    low = _inside(freq, low, "band edge")
-    high = _inside(freq, high, "band edge")
-    inner = (freq > low) & (freq < high)
-    band_freq = np.concatenate(([low], freq[inner], [high]))
-    band_values = np.concatenate(
-        (
-            [np.interp(np.log10(low), np.log10(freq), values)],
-            values[inner],
-            [np.interp(np.log10(high), np.log10(freq), values)],
-        )
-    )
-    _finite(band_values, f"curve from {low:g} to {high:g} Hz")
-    return band_freq, band_values
+    return _cut(freq, np.asarray(values, dtype=float), low, high, "band (Hz)", np.log10)
 
 
 def _time_window(time, signal, start, end):
     """Points from start to end, with the window edges interpolated linearly."""
     time, signal = _time_series(time, signal)
-    if not start < end:
-        raise MeasurementError(f"empty time window {start:g} to {end:g} s")
-    start = _inside(time, start, "window start")
-    end = _inside(time, end, "window end")
-    inner = (time > start) & (time < end)
-    window_time = np.concatenate(([start], time[inner], [end]))
-    window_signal = np.concatenate(
-        ([np.interp(start, time, signal)], signal[inner], [np.interp(end, time, signal)])
-    )
-    return window_time, _finite(window_signal, f"signal from {start:g} to {end:g} s")
+    return _cut(time, signal, start, end, "time window (s)")
 
 
 # Worst-case pickers
