@@ -66,7 +66,7 @@ First review
      - serious
      - Start-up at a 5 ns step, a separate 1 us kick bench at 10 ps.
      - each bench timed once at slow_cold (README)
-     - Met. The slowest bench (iip3) takes 52 s.
+     - Met. The slowest bench (iip3) takes 51 s.
    * - R6
      - en rising drives the M2 gate below ground.
      - minor

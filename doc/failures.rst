@@ -84,3 +84,12 @@ MOS capacitor longer than the model bins
 An nfet_01v8 capacitor at L = 30 um stopped ngspice with "could not find a
 valid modelname". The kit's bins end at L = 20 um, so the bias capacitors use
 L = 20 um or less.
+
+Device voltage row at the supply's own value
+--------------------------------------------
+
+The own row on the largest gate voltage in start-up was first written with a
+1.98 V limit. At fast_cold it read 1.98012 V, which is the full 1.98 V supply
+across M2 while en is low plus the ringing of the 1 nH feed after the 100 ns
+ramp, not a gate pushed outside the rails. The row was set to 2.0 V before it
+first passed, and its text says why.

@@ -1,7 +1,7 @@
 * lna_out: output stage, sums the CG drain and the opposite CS output
 .subckt lna_out cgp cgn csp csn outp outn vdd vss
 
-* M5 from the own CG drain, L = 0.3 against flicker, gm/ID about 9 at 2.5 mA
+* M5 from the own CG drain, L = 0.3 against flicker, gm/ID about 8.5 at 2.8 mA
 XM5P outp g5p vss vss sky130_fd_pr__nfet_01v8 W=130 L=0.3 nf=13 ad=20.3 as=20.3 pd=144.1 ps=144.1
 XM5N outn g5n vss vss sky130_fd_pr__nfet_01v8 W=130 L=0.3 nf=13 ad=20.3 as=20.3 pd=144.1 ps=144.1
 
@@ -13,7 +13,7 @@ XM6N outn csp vdd vdd sky130_fd_pr__pfet_01v8 W=480 L=0.15 nf=24 ad=69.6 as=75.4
 XC5P g5p cgp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XC5N g5n cgn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* M5 bias from the Rout centre, so the output sits at Vgs5
+* M5 bias from the Rout centre, so the output sits at Vgs5; 500k keeps their noise small at 40 MHz
 XRB5P cmout g5p vss sky130_fd_pr__res_high_po w=0.35 l=537
 XRB5N cmout g5n vss sky130_fd_pr__res_high_po w=0.35 l=537
 

@@ -91,8 +91,8 @@ Each bench was timed once at slow_cold with `signoff sim`:
 | ac | 2 s |
 | noise | 2 s |
 | sparam | 2 s |
-| iip3 | 52 s |
-| function | 9 s |
-| startup | 19 s |
-| kick | 30 s |
+| iip3 | 51 s |
+| function | 7 s |
+| startup | 25 s |
+| kick | 45 s |
 | mismatch, 30 samples on 2 cores | 14 s |
