@@ -15,10 +15,10 @@ xloadn outn mixer_load
 .control
 set num_threads=1
 set filetype=binary
-save v(ctap) v(outp) v(outn) v(xlna.csp)
+save v(ctap) v(outp) v(outn) v(xlna.xcore.csp)
 ac dec 40 100meg 1g
 let vcm = v(ctap)
-let csp = v(xlna.csp)
+let csp = v(xlna.xcore.csp)
 write mismatch.raw vcm v(outp) v(outn) csp
 .endc
 .end

@@ -1,5 +1,5 @@
 * lna_cs: common-source pair with PMOS current reuse and cascode
-.subckt lna_cs inp inn csp csn vb_cs vb_casc en vdd vss
+.subckt lna_cs inp inn csp csn vb_cs vb_casc en cmcs vb4 vdd vss
 
 * M1, NMOS at L = 0.5 against flicker at 40 MHz, gm/ID about 8 at 6 mA
 XM1P d1p g1p vss vss sky130_fd_pr__nfet_01v8 W=420 L=0.5 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8
@@ -25,8 +25,8 @@ XC4N g4n inn sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 * gate bias, 150k keeps their noise small at 40 MHz and the start-up short
 XRB1P vb_cs g1p vss sky130_fd_pr__res_high_po w=0.35 l=160
 XRB1N vb_cs g1n vss sky130_fd_pr__res_high_po w=0.35 l=160
-XRB4P cmcs g4p vss sky130_fd_pr__res_high_po w=0.35 l=160
-XRB4N cmcs g4n vss sky130_fd_pr__res_high_po w=0.35 l=160
+XRB4P vb4 g4p vss sky130_fd_pr__res_high_po w=0.35 l=160
+XRB4N vb4 g4n vss sky130_fd_pr__res_high_po w=0.35 l=160
 
 * RL2, two 200 ohm units per side
 XRL2P1 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
@@ -34,14 +34,16 @@ XRL2P2 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 XRL2N1 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 XRL2N2 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 
-* RL2 centre to vdd, about 60 pF so the CS pair sees RL2 in common mode too
-XDC1 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC2 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC3 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC4 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC5 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC6 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC7 vdd cmcs vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+* RL2 centre to vss, about 60 pF so the CS pair sees RL2 in common mode too.
+* It returns to vss, not vdd, so that M4's current from supply ripple is drawn
+* from the pin instead of raising csp and csn against the M6 sources.
+XDC1 vss cmcs vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC2 vss cmcs vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC3 vss cmcs vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC4 vss cmcs vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC5 vss cmcs vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC6 vss cmcs vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC7 vss cmcs vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
 
 * power-down, holds the centre at vdd so M4, and M6 through csp and csn, carry no current
 XMEN cmcs en vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

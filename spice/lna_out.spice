@@ -1,5 +1,5 @@
 * lna_out: output stage, sums the CG drain and the opposite CS output
-.subckt lna_out cgp cgn csp csn outp outn vdd vss
+.subckt lna_out cgp cgn csp csn outp outn cmout vb5 vdd vss
 
 * M5 from the own CG drain, L = 0.3 against flicker, gm/ID about 8.5 at 2.8 mA
 XM5P outp g5p vss vss sky130_fd_pr__nfet_01v8 W=130 L=0.3 nf=13 ad=20.3 as=20.3 pd=144.1 ps=144.1
@@ -13,9 +13,9 @@ XM6N outn csp vdd vdd sky130_fd_pr__pfet_01v8 W=480 L=0.15 nf=24 ad=69.6 as=75.4
 XC5P g5p cgp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XC5N g5n cgn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* M5 bias from the Rout centre, so the output sits at Vgs5; 500k keeps their noise small at 40 MHz
-XRB5P cmout g5p vss sky130_fd_pr__res_high_po w=0.35 l=537
-XRB5N cmout g5n vss sky130_fd_pr__res_high_po w=0.35 l=537
+* M5 bias from the Rout centre through vb5, so the output sits at Vgs5; 500k keeps their noise small at 40 MHz
+XRB5P vb5 g5p vss sky130_fd_pr__res_high_po w=0.35 l=537
+XRB5N vb5 g5n vss sky130_fd_pr__res_high_po w=0.35 l=537
 
 * Rout, three 120 ohm units per side
 XROP1 outp cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
@@ -25,12 +25,13 @@ XRON1 outn cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
 XRON2 outn cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
 XRON3 outn cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
 
-* Rout centre to vss, about 60 pF
-XDC1 vss cmout vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC2 vss cmout vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC3 vss cmout vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC4 vss cmout vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC5 vss cmout vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC6 vss cmout vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC7 vss cmout vss vss sky130_fd_pr__nfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+* Rout centre to vdd, about 60 pF. Returned to vdd so that only M5's current
+* reaches the supply pin at RF, as the CS centre returns to vss.
+XDC1 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC2 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC3 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC4 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC5 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC6 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XDC7 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
 .ends lna_out
