@@ -35,14 +35,14 @@ xstarten start_tail en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as
 * vb_cs: M1 replica under an M3 replica, slow rise
 xpcs cs_replica pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 2 x xpb, 100 uA
 xncs3 cs_replica vb_casc cs_tail vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ holds xncs at the drain voltage of M1
-xncs cs_tail cs_replica vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1/50 of M1, same density
+xncs cs_tail cs_replica vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ M1 is 62.5 times wider, 6.2 mA at tt
 xrcs cs_replica vb_cs vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, M1 still rises slower than the M4 loop follows
 xccs vss vb_cs vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 10 pF
 xoffcs vb_cs en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
 
 * vb_cg: M2 replica
 xpcg vb_cg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as xpb, 50 uA
-xncg vb_cg vb_cg vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1/8 of M2, same density
+xncg vb_cg vb_cg vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1/6 of M2, same density
 xccg vss vb_cg vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 3 pF
 xoffcg vb_cg en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
 

@@ -2,13 +2,13 @@
 .subckt lna_cg inp inn cgp cgn csp csn vb_cg vdd vss
 
 * common-gate pair
-* gm2 = 1/(Rs (1 + A)), about 5 mS at 0.5 mA; L = 0.3 keeps its flicker residual small
-XM2P cgp g2p inp vss sky130_fd_pr__nfet_01v8 W=36 L=0.3 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
-XM2N cgn g2n inn vss sky130_fd_pr__nfet_01v8 W=36 L=0.3 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+* gm2 = 1/(Rs (1 + A)), about 4 mS at 0.36 mA with A near 7; L = 0.3 keeps its flicker residual small
+XM2P cgp g2p inp vss sky130_fd_pr__nfet_01v8 W=27 L=0.3 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16
+XM2N cgn g2n inn vss sky130_fd_pr__nfet_01v8 W=27 L=0.3 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16
 
-* loads, 206 ohm, near A Rs so that the M2 noise cancels
-XRL1P vdd cgp vss sky130_fd_pr__res_high_po w=5.73 l=2.35
-XRL1N vdd cgn vss sky130_fd_pr__res_high_po w=5.73 l=2.35
+* loads, 240 ohm, a little under A Rs because the cgp pole sets the bandwidth
+XRL1P vdd cgp vss sky130_fd_pr__res_high_po w=5.73 l=3.0
+XRL1N vdd cgn vss sky130_fd_pr__res_high_po w=5.73 l=3.0
 
 * gate boost from the own half's CS output, 8x the M2 gate load
 XC2P g2p csp sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -1,26 +1,27 @@
 * lna_cs: common-source pair with PMOS current reuse and cascode
 .subckt lna_cs inp inn csp csn vb_cs vb_casc en cmcs vb4 vdd vss
 
-* M1, NMOS at L = 0.5 against flicker at 40 MHz, gm/ID about 8 at 6 mA
-XM1P d1p g1p vss vss sky130_fd_pr__nfet_01v8 W=420 L=0.5 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8
-XM1N d1n g1n vss vss sky130_fd_pr__nfet_01v8 W=420 L=0.5 nf=42 ad=60.9 as=63.8 pd=432.2 ps=452.8
+* M1, NMOS at L = 0.5 against flicker at 40 MHz, gm/ID about 9 at 6.2 mA
+XM1P d1p g1p vss vss sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+XM1N d1n g1n vss vss sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
 * M3 cascode, keeps the M1 Miller capacitance off the pins
 XM3P csp vb_casc d1p vss sky130_fd_pr__nfet_01v8 W=276 L=0.15 nf=23 ad=41.76 as=41.76 pd=295 ps=295
 XM3N csn vb_casc d1n vss sky130_fd_pr__nfet_01v8 W=276 L=0.15 nf=23 ad=41.76 as=41.76 pd=295 ps=295
 
-* M4, PMOS carries the larger share of gm since it has little flicker noise
-* two halves, because the kit's model bins end near 1000 um
-XM4PA csp g4p vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.15 nf=29 ad=87 as=87 pd=608.7 ps=608.7
-XM4PB csp g4p vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.15 nf=29 ad=87 as=87 pd=608.7 ps=608.7
-XM4NA csn g4n vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.15 nf=29 ad=87 as=87 pd=608.7 ps=608.7
-XM4NB csn g4n vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.15 nf=29 ad=87 as=87 pd=608.7 ps=608.7
+* M4, PMOS carries the larger share of gm since it has little flicker noise.
+* L = 0.18 rather than 0.15, because its output resistance shunts RL2 and
+* drops A at fast_hot. Two halves, as the kit's model bins end near 1000 um.
+XM4PA csp g4p vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.18 nf=29 ad=87 as=87 pd=608.7 ps=608.7
+XM4PB csp g4p vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.18 nf=29 ad=87 as=87 pd=608.7 ps=608.7
+XM4NA csn g4n vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.18 nf=29 ad=87 as=87 pd=608.7 ps=608.7
+XM4NB csn g4n vdd vdd sky130_fd_pr__pfet_01v8 W=580 L=0.18 nf=29 ad=87 as=87 pd=608.7 ps=608.7
 
 * coupling, 5x the gate load with Miller counted
-XC1P g1p inp sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-XC1N g1n inn sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-XC4P g4p inp sky130_fd_pr__cap_mim_m3_1 w=78 l=78
-XC4N g4n inn sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+XC1P g1p inp sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+XC1N g1n inn sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+XC4P g4p inp sky130_fd_pr__cap_mim_m3_1 w=86 l=86
+XC4N g4n inn sky130_fd_pr__cap_mim_m3_1 w=86 l=86
 
 * gate bias, 150k keeps their noise small at 40 MHz and the start-up short
 XRB1P vb_cs g1p vss sky130_fd_pr__res_high_po w=0.35 l=160
@@ -28,11 +29,11 @@ XRB1N vb_cs g1n vss sky130_fd_pr__res_high_po w=0.35 l=160
 XRB4P vb4 g4p vss sky130_fd_pr__res_high_po w=0.35 l=160
 XRB4N vb4 g4n vss sky130_fd_pr__res_high_po w=0.35 l=160
 
-* RL2, two 200 ohm units per side
-XRL2P1 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-XRL2P2 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-XRL2N1 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-XRL2N2 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+* RL2, two 210 ohm units per side, A about 7.7 at tt
+XRL2P1 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.4
+XRL2P2 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.4
+XRL2N1 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.4
+XRL2N2 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.4
 
 * RL2 centre to vss, about 60 pF so the CS pair sees RL2 in common mode too.
 * It returns to vss, not vdd, so that M4's current from supply ripple is drawn

@@ -1,13 +1,15 @@
 * lna_out: output stage, sums the CG drain and the opposite CS output
 .subckt lna_out cgp cgn csp csn outp outn cmout vb5 vdd vss
 
-* M5 from the own CG drain, L = 0.3 against flicker, gm/ID about 8.5 at 2.8 mA
+* M5 from the own CG drain, L = 0.3 against flicker, gm/ID about 8 at 3.1 mA
 XM5P outp g5p vss vss sky130_fd_pr__nfet_01v8 W=130 L=0.3 nf=13 ad=20.3 as=20.3 pd=144.1 ps=144.1
 XM5N outn g5n vss vss sky130_fd_pr__nfet_01v8 W=130 L=0.3 nf=13 ad=20.3 as=20.3 pd=144.1 ps=144.1
 
-* M6 DC-coupled to the opposite CS output, mirrors M4 at half its width
-XM6P outp csn vdd vdd sky130_fd_pr__pfet_01v8 W=480 L=0.15 nf=24 ad=69.6 as=75.4 pd=487 ps=527.5
-XM6N outn csp vdd vdd sky130_fd_pr__pfet_01v8 W=480 L=0.15 nf=24 ad=69.6 as=75.4 pd=487 ps=527.5
+* M6 DC-coupled to the opposite CS output, mirrors M4 for about 3.1 mA.
+* L = 0.15 against M4's 0.18 keeps its gate load on csn small, which sets the
+* CS pole, so the mirror ratio is set by width and checked at every corner.
+XM6P outp csn vdd vdd sky130_fd_pr__pfet_01v8 W=216 L=0.15 nf=12 ad=31.32 as=36.54 pd=219.5 ps=256.1
+XM6N outn csp vdd vdd sky130_fd_pr__pfet_01v8 W=216 L=0.15 nf=12 ad=31.32 as=36.54 pd=219.5 ps=256.1
 
 * coupling, 5x the M5 gate load
 XC5P g5p cgp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
