@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCH ?= function
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables sim function test signoff plots clean
+.PHONY: all setup tables sim function test signoff plots crossings clean
 
 all: tables test signoff
 
@@ -41,6 +41,10 @@ plots: setup
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml ac --corner tt
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml noise --corner tt
 	$(PYTHON) scripts/plot_curves.py
+
+# short benches at the crossings of the specification's ranges, outside CI
+crossings: setup
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -93,3 +93,62 @@ The own row on the largest gate voltage in start-up was first written with a
 across M2 while en is low plus the ringing of the 1 nH feed after the 100 ns
 ramp, not a gate pushed outside the rails. The row was set to 2.0 V before it
 first passed, and its text says why.
+
+NF over the limit at fast_hot
+-----------------------------
+
+At ff, 1.62 V and 85 C the noise figure was 4.67 dB at 40 MHz against the
+4.5 dB limit (noise bench, schematic). A had fallen to 3.99 there, against 5.0
+at tt and 5.76 at slow_cold. The constant-gm bias raises the M1 current by
+38% at fast_hot to hold gm, and M4 at L = 0.15 um then has an output resistance
+of about 80 ohm, which shunts RL2 (about 120 ohm at tt and 170 ohm at
+slow_cold). M4 is now at L = 0.18 um, M1 is 600 um wide for more gm at the same
+current, and RL1 and RL2 were raised by about 15%. A now spans 6.4 to 8.2 over
+the five corners and the worst NF is 4.14 dB, at slow_hot (ac and noise
+benches, schematic).
+
+Output current of 6.3 mA after M4 was lengthened
+------------------------------------------------
+
+M6 mirrors M4 through csn, so its current follows M4's gate voltage. With M4
+at L = 0.18 um and M6 still 480 um at L = 0.15 um, M6 carried 6.3 mA a side and
+the LNA drew 47 mW at tt. Lengthening M6 to match cost 8% of f_high at
+slow_hot, because its gate load sits on csn. M6 stays at L = 0.15 um and is now
+216 um wide, for 3.1 mA at tt and 1.6 to 4.2 mA over the five corners (op
+bench).
+
+Supply pin ringing with a 10 nH feed
+------------------------------------
+
+With a 10 nH, 0.5 ohm feed the LNA oscillated in common mode near 280 MHz,
+0.9 V peak to peak on each output at tt. The real part of the supply admittance
+was about -0.2 S from 1 MHz to 300 MHz. Supply ripple moves csp and csn
+together by A4 = gm4 RL2 times the ripple (the M4 gates are held by C4 to the
+grounded pins), and M6, whose source is vdd and gate is csn, then draws less
+current as vdd rises. With the RL2 centre decoupled to vdd, M4's extra current
+circulated through that decoupling and never reached the pin. The RL2 centre is
+now decoupled to vss and the Rout centre to vdd, so that M4's current from the
+ripple is drawn from the pin and only M5's current reaches it through the
+output stage at RF. The 10 nH ringing is now a few microvolts at every corner.
+
+Negative supply conductance below 50 MHz
+----------------------------------------
+
+Below the corner of the RL2 centre decoupling (about 50 MHz) the centre follows
+csp, so the common-mode load of the CS pair is M4's output resistance, and csn
+moves by more than ten times the ripple at 6 MHz. The output stage then draws
+-0.50 S from the pin at 6 MHz at tt, against +0.10 S for the CG pair and
++0.02 S for the CS pair. Three further attempts did not bring the real part
+of the supply admittance to zero or above:
+
+- A series resistor of 6 ohm from the pin to the core's supply. A negative
+  conductance behind a resistor larger than its inverse makes the inner node
+  unstable once the pin is decoupled, and the core oscillated at 75 mV on each
+  output with the 10 nH feed.
+- RB4 at 15 kohm instead of 150 kohm, so that the M4 bias loop is ten times
+  faster. The lowest real part stayed at -0.39 S, and NF at 40 MHz rose by
+  0.07 dB.
+- Twice the RL2 centre decoupling (about 120 pF). The lowest real part went
+  from -0.38 S to -0.34 S.
+
+The row stays open in ``signoff/pending`` with its figure.

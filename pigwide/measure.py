@@ -285,6 +285,65 @@ def b1_factor(s_two_port):
     return 1 + np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 - np.abs(_determinant(s)) ** 2
 
 
+# Loop gain
+
+
+def tian_loop_gain(voltage_v, voltage_i, current_v, current_i):
+    """Loop gain from Tian's probe, positive at low frequency for negative feedback.
+
+    The probe is a series voltage source whose positive terminal is the node read,
+    and a current source injecting into that node. voltage_v and voltage_i are the
+    node voltage and the source's branch current with the voltage source at 1,
+    current_v and current_i the same with the current source at 1.
+    """
+    voltage_v, voltage_i, current_v, current_i = (
+        np.asarray(vector, dtype=complex) for vector in (voltage_v, voltage_i, current_v, current_i)
+    )
+    with np.errstate(all="ignore"):
+        return_difference = 2 * (voltage_i * current_v - voltage_v * current_i) + voltage_v + current_i
+        loop = -1 / (1 - 1 / return_difference)
+    return _finite(loop, "loop gain")
+
+
+def unity_crossings(freq, loop):
+    """Frequency and phase margin in degrees at every crossing of |T| = 1.
+
+    The phase is unwrapped from the lowest frequency, where the loop must be
+    above unity and within 90 degrees of negative feedback. Crossings are
+    interpolated on log frequency.
+    """
+    freq = _frequency_axis(freq)
+    loop = _finite(np.asarray(loop, dtype=complex), "loop gain")
+    if loop.shape != freq.shape:
+        raise MeasurementError("loop gain and frequency axis differ in length")
+    if np.any(loop == 0):
+        raise MeasurementError("loop gain is exactly zero somewhere")
+
+    gain = db20(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if gain[0] <= 0:
+        raise MeasurementError(f"loop gain is {gain[0]:.3g} dB at {freq[0]:g} Hz, so it never falls through unity")
+    if abs(phase[0]) >= 90:
+        raise MeasurementError(f"loop phase is {phase[0]:.1f} degrees at {freq[0]:g} Hz, not negative feedback")
+    if gain[-1] >= 0:
+        raise MeasurementError(f"loop gain is still {gain[-1]:.3g} dB at the end of the sweep ({freq[-1]:g} Hz)")
+
+    crossings = []
+    position = np.log10(freq)
+    above = gain > 0
+    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        fraction = -gain[index - 1] / (gain[index] - gain[index - 1])
+        at = position[index - 1] + fraction * (position[index] - position[index - 1])
+        angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+        crossings.append((float(10**at), float(180 + angle)))
+    return crossings
+
+
+def phase_margin(freq, loop):
+    """Unity-gain frequency and phase margin (degrees) at the crossing of least margin."""
+    return min(unity_crossings(freq, loop), key=lambda crossing: crossing[1])
+
+
 # Tones
 
 

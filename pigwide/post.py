@@ -14,6 +14,7 @@ from .rawfile import RawFileError, read_plot
 TONE_LOW = 450e6
 TONE_HIGH = 460e6
 FUNCTION_TONE = 500e6
+LOOPS = ("m4", "m5")
 
 
 class Report:
@@ -229,6 +230,25 @@ def post_mismatch(folder, options, report):
         report.figure(name, measure.value_at_log_frequency(freq, measure.db20(response / drive), 500e6))
 
 
+def post_loops(folder, options, report):
+    for name in LOOPS:
+        plot = read_plot(
+            folder / f"loops_{name}.raw", ["frequency", "voltage_v", "voltage_i", "current_v", "current_i"]
+        )
+        freq = plot.scale()
+        runs = [plot.vector(vector) for vector in ("voltage_v", "voltage_i", "current_v", "current_i")]
+        loop = measure.tian_loop_gain(*runs)
+        unity, margin = measure.phase_margin(freq, loop)
+        crossings = measure.unity_crossings(freq, loop)
+
+        report.figure(f"pm_{name}_deg", margin)
+        report.figure(f"unity_{name}_mhz", unity / 1e6)
+        report.figure(f"dc_gain_{name}_db", measure.value_at_log_frequency(freq, measure.db20(loop), options.dc_hz))
+        if len(crossings) > 1:
+            listed = ", ".join(f"{degrees:.1f} deg at {frequency / 1e6:.4g} MHz" for frequency, degrees in crossings)
+            report.note(f"{name} loop crosses unity {len(crossings)} times: {listed}")
+
+
 BENCHES = {
     "ac": post_ac,
     "noise": post_noise,
@@ -238,6 +258,7 @@ BENCHES = {
     "startup": post_startup,
     "kick": post_kick,
     "mismatch": post_mismatch,
+    "loops": post_loops,
 }
 
 
@@ -269,6 +290,9 @@ def parser():
     benches = top.add_subparsers(dest="bench", required=True)
     for name in ("ac", "sparam", "kick", "mismatch"):
         benches.add_parser(name, parents=[common])
+
+    loops = benches.add_parser("loops", parents=[common])
+    loops.add_argument("--dc-hz", type=float, default=1.0, help="frequency at which the DC loop gain is read")
 
     noise = benches.add_parser("noise", parents=[common])
     noise.add_argument("--source-ohms", type=float, default=75.0)

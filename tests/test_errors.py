@@ -11,6 +11,7 @@ BENCH_ARGUMENTS = {
     "startup": ["--events", "0,1e-6", "--off", "2e-6,3e-6"],
     "kick": [],
     "mismatch": [],
+    "loops": [],
 }
 RAW_NAMES = {
     "ac": "ac.raw",
@@ -21,6 +22,7 @@ RAW_NAMES = {
     "startup": "startup.raw",
     "kick": "kick.raw",
     "mismatch": "mismatch.raw",
+    "loops": "loops_m4.raw",
 }
 
 

@@ -1,0 +1,49 @@
+* two loops of known gain, each a transconductor and two RC poles, probed as in bench/loops.sp
+* Loop m4: 31.6 mS into 1 kohm || 1.59 nF, then 1 kohm into 100 pF || 100 kohm back to its input.
+* Loop m5: the same with 10 mS and 200 pF, a wider first pole and no load at the input.
+.param gm4=31.6m gm5=10m
+g4 a4 0 vb4 0 {gm4}
+r4a a4 0 1k
+c4a a4 0 1.59n
+e4 b4 0 a4 0 1
+r4b b4 cm4 1k
+c4b cm4 0 100p
+r4load vb4 0 100k
+vtian4 vb4 cm4 dc 0 ac 0
+itian4 0 vb4 dc 0 ac 0
+g5 a5 0 vb5 0 {gm5}
+r5a a5 0 1k
+c5a a5 0 200p
+e5 b5 0 a5 0 1
+r5b b5 cm5 1k
+c5b cm5 0 100p
+vtian5 vb5 cm5 dc 0 ac 0
+itian5 0 vb5 dc 0 ac 0
+.control
+set num_threads=1
+set filetype=binary
+alter @vtian4[acmag] = 1
+ac dec 40 1 10g
+alter @vtian4[acmag] = 0
+alter @itian4[acmag] = 1
+ac dec 40 1 10g
+alter @itian4[acmag] = 0
+let voltage_v = ac1.v(vb4)
+let voltage_i = ac1.i(vtian4)
+let current_v = v(vb4)
+let current_i = i(vtian4)
+settype notype voltage_v voltage_i current_v current_i
+write loops_m4.raw voltage_v voltage_i current_v current_i
+alter @vtian5[acmag] = 1
+ac dec 40 1 10g
+alter @vtian5[acmag] = 0
+alter @itian5[acmag] = 1
+ac dec 40 1 10g
+let voltage_v = ac3.v(vb5)
+let voltage_i = ac3.i(vtian5)
+let current_v = v(vb5)
+let current_i = i(vtian5)
+settype notype voltage_v voltage_i current_v current_i
+write loops_m5.raw voltage_v voltage_i current_v current_i
+.endc
+.end
