@@ -1,4 +1,4 @@
-pigwide kick: ringing after supply and input kicks, and the supply admittance
+pigwide kick: ringing after supply and input kicks through two feeds, and the supply admittance
 .include ../spice/lna.spice
 .include fixture.inc
 
@@ -21,6 +21,13 @@ save v(outp) v(outn) v(vdd_lna) i(vsupply)
 
 tran 10p 1u 0 10p
 write kick.raw v(outp) v(outn)
+
+* the same kicks through a 10 nH, 0.5 ohm feed, as a package or an LDO gives
+reset
+alter lfeed = 10n
+alter rfeed = 0.5
+tran 10p 1u 0 10p
+write kick_feed.raw v(outp) v(outn)
 
 * The feed is shorted for the admittance, so the source drives the pin. Dividing
 * by the pin voltage removes what is left of it. The reset comes first because

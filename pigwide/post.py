@@ -204,11 +204,12 @@ def post_startup(folder, options, report):
 
 
 def post_kick(folder, options, report):
-    plot = read_plot(folder / "kick.raw", ["time", "outp", "outn"])
-    time = plot.scale()
-    end = time[-1]
-    swings = {name: measure.peak_to_peak(time, plot.real(name), end - 100e-9, end) for name in ("outp", "outn")}
-    report.figure("ring_mv", max(swings.values()) * 1e3)
+    for figure, raw in (("ring_mv", "kick.raw"), ("ring_feed_mv", "kick_feed.raw")):
+        plot = read_plot(folder / raw, ["time", "outp", "outn"])
+        time = plot.scale()
+        end = time[-1]
+        swings = {name: measure.peak_to_peak(time, plot.real(name), end - 100e-9, end) for name in ("outp", "outn")}
+        report.figure(figure, max(swings.values()) * 1e3)
 
     admittance = read_plot(folder / "kick_ac.raw", ["frequency", "ysupply"])
     lowest, lowest_freq = measure.lowest_in_band(

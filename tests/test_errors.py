@@ -116,3 +116,10 @@ def test_missing_options(tmp_path, arguments):
     result = run_post(*arguments[:1], "--dir", tmp_path, *arguments[1:])
     assert result.returncode != 0
     assert figures(result.stdout) == {}
+
+
+@pytest.mark.parametrize("missing", ["kick_feed.raw", "kick_ac.raw"])
+def test_kick_without_one_of_its_runs(tmp_path, missing):
+    run_ngspice("kick_ring.sp", tmp_path)
+    (tmp_path / missing).unlink()
+    assert_fails_cleanly(run_post("kick", "--dir", tmp_path), missing, "not found")

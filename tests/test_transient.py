@@ -147,8 +147,9 @@ def test_kick_bench_on_known_rings(tmp_path):
     run_ngspice("kick_ring.sp", tmp_path)
     found, _ = post_figures("kick", "--dir", tmp_path)
 
-    # outn keeps 1 mV peak-to-peak, outp has decayed by exp(-9) at 900 ns.
+    # outn keeps 1 mV peak-to-peak, then 4 mV, and outp has decayed by exp(-9) at 900 ns.
     assert found["ring_mv"] == pytest.approx(1.0, rel=2e-3)
+    assert found["ring_feed_mv"] == pytest.approx(4.0, rel=2e-3)
     branch = (2 * np.pi * 1e6 * 10e-12) ** 2 * 200
     assert found["yre_min_ms"] == pytest.approx(-1.0 + branch * 1e3, rel=1e-6)
 
