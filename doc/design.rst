@@ -46,10 +46,11 @@ from that drain and M6 from the opposite half's csn, so both push the same
 signal into outp. The channel noise of M2 reaches cgp and csp with the same
 size and sign and cancels in the output when RL1 = A Rs.
 
-The design point at tt is gm1 = 46 mS and gm4 = 60 mS (6 mA a side),
-RL2 = 100 ohm, A = 5.0, gm2 = 5.2 mS at 0.48 mA, RL1 = 206 ohm,
-gm5 = 23 mS and gm6 = 27 mS at 2.8 mA, and Rout = 40 ohm. The differential
-gain is 18.2 dB and the supply current 18.7 mA.
+The design point at tt is gm1 = 56 mS and gm4 = 63 mS (6.2 mA a side),
+RL2 = 104 ohm, A = 7.7, gm2 = 3.9 mS at 0.36 mA, RL1 = 240 ohm,
+gm5 = 25 mS and gm6 = 20 mS at 3.1 mA, and Rout = 40 ohm. The differential
+gain is 20.5 dB and the supply current 19.7 mA (op and ac benches, tt,
+schematic).
 
 Sizing
 ------
@@ -64,21 +65,48 @@ ratio at 40 MHz). Two facts of the kit shaped the design:
   therefore at L = 0.5 um (flicker 0.7 times thermal) and M5 at 0.3 um, and
   the PMOS M4 carries the larger share of the CS transconductance.
 - pfet_01v8 at L = 0.15 um has gm ro of only about 8, so M4's output
-  resistance shunts RL2. RL2 is 100 ohm a side to reach A = 5.
+  resistance shunts RL2. The constant-gm bias raises the CS current by about
+  40% at fast_hot, where that resistance fell to about 80 ohm and A to 4.0,
+  against 5.8 at slow_cold. M4 is therefore at L = 0.18 um, and A now spans
+  6.4 (fast_hot) to 8.2 (slow_cold).
+
+Because the bias holds gm rather than current, the hot corners set the noise
+figure. The device noise rises with temperature while gm does not, so the
+worst NF is at slow_hot (1 GHz) and fast_hot (1 GHz), about 0.7 dB above tt.
+M1 is 600 um wide at L = 0.5 um for a gm/ID of about 9, and RL1 and RL2 were
+raised until f_high at slow_hot came down to about 1.38 GHz, which keeps 15%
+for extraction. RL1 is 240 ohm, a little under A Rs (290 ohm at tt), because
+the cgp pole is the slowest in the LNA and the M2 term is small either way.
 
 Each coupling capacitor is about five times the gate load it drives, Miller
-included (C1 = 8 pF, C4 = 12 pF, C5 = 2 pF, C2 = 0.5 pF), with the bottom plate
+included (C1 = 11 pF, C4 = 15 pF, C5 = 2 pF, C2 = 0.5 pF), with the bottom plate
 on the driving side. The gate bias resistors are res_high_po of 150 kohm (RB1,
 RB2, RB4) and 500 kohm (RB5).
 
 Common mode and bias
 --------------------
 
-No amplifier sets a common mode. The RL2 centre feeds the M4 gates through
-RB4, so the CS stage biases itself at csp = vdd - Vsg4. M6 is DC-coupled to
-csn and mirrors M4 at about half its width. The Rout centre feeds the M5 gates
-through RB5, so the outputs sit at Vgs5. Both centres are decoupled by about
-60 pF of MOS capacitance.
+No amplifier sets a common mode. The RL2 centre (cmcs) feeds the M4 gates
+through RB4 (pin vb4), so the CS stage biases itself at csp = vdd - Vsg4. M6 is
+DC-coupled to csn and mirrors M4 by width. The Rout centre (cmout) feeds the M5
+gates through RB5 (pin vb5), so the outputs sit at Vgs5. The two loops are
+closed outside the core, in ``spice/lna.spice``, so that the loops bench can
+open each one at a pin with a Tian probe. Both have more than 80 degrees of
+phase margin at every corner, with unity gain near 1 MHz (loops bench).
+
+Both centres are decoupled by about 60 pF of MOS capacitance, the RL2 centre
+to vss and the Rout centre to vdd. The choice of rail matters for the supply
+pin, not for the signal. Supply ripple moves csp and csn together by A4 times
+the ripple, because the M4 gates are held by C4 to the grounded pins, and M6
+then draws less current as vdd rises. With the RL2 centre returned to vss,
+M4's share of the ripple current is drawn from the pin, and with the Rout
+centre returned to vdd only M5's current reaches the pin through the output
+stage. Above about 50 MHz the supply pin is then a positive conductance, and
+the LNA settles after kicks through a 10 nH, 0.5 ohm feed. Below 50 MHz the
+centre decoupling no longer holds the common mode, and the pin still has a
+negative real part of down to -0.46 S near 5 MHz (kick bench, slow_cold). No
+supply network resonates there with the on-chip capacitance, but the figure is
+listed in ``signoff/pending``.
 
 lna_bias is a constant-gm core (a 1:4 NMOS pair with a 1.75 kohm res_high_po),
 so every gm is a multiple of 1/Rbias and A is a ratio of like resistors. The
@@ -95,9 +123,11 @@ Power-down
 While en is low, lna_bias pulls vb_cs, vb_cg and vb_casc to vss and turns its
 core off, and a PMOS switch in lna_cs pulls the RL2 centre to vdd. M4 then has
 no gate drive, csp and csn sit at vdd so M6 is off, and M5 has no current to
-sink. The supply current is 0.07 uA or less at every corner.
+sink. The supply current is 2.4 uA or less at every corner (fast_hot, startup
+bench, schematic).
 
 When en rises, vb_cs rises through 100 kohm and 10 pF, so M1 turns on slower
 than the M4 loop can follow and csp never falls far below its working level.
-The M2 gate stays within 26 mV of its source, and the supply current settles
-within 29 us at every corner.
+The largest gate voltage of M1, M2 and M5 during start-up and power-down is
+the supply itself (1.98 V at fast_cold), and the supply current settles within
+38 us at every corner (startup bench, schematic).
