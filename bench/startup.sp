@@ -18,20 +18,20 @@ xloadn outn mixer_load
 set num_threads=1
 set filetype=binary
 save i(vsupply) v(en) v(inp) v(inn) v(outp)
-save v(xlna.xcore.cgp) v(xlna.xcore.cgn) v(xlna.xcore.xcg.g2p) v(xlna.xcore.xcg.g2n)
-save v(xlna.xcore.xcs.g1p) v(xlna.xcore.xcs.d1p) v(xlna.xcore.xout.g5p)
+save v(xlna.xcore.cgp) v(xlna.xcore.cgn) v(xlna.xcore.xcg_g2p) v(xlna.xcore.xcg_g2n)
+save v(xlna.xcore.xcs_g1p) v(xlna.xcore.xcs_d1p) v(xlna.xcore.xout_g5p)
 
 tran 5n 330u
 
 let isupply = -i(vsupply)
-let stress_m2p_gd = v(xlna.xcore.xcg.g2p) - v(xlna.xcore.cgp)
-let stress_m2p_gs = v(xlna.xcore.xcg.g2p) - v(inp)
-let stress_m2n_gd = v(xlna.xcore.xcg.g2n) - v(xlna.xcore.cgn)
-let stress_m2n_gs = v(xlna.xcore.xcg.g2n) - v(inn)
-let stress_m1p_gd = v(xlna.xcore.xcs.g1p) - v(xlna.xcore.xcs.d1p)
-let stress_m1p_gs = v(xlna.xcore.xcs.g1p)
-let stress_m5p_gd = v(xlna.xcore.xout.g5p) - v(outp)
-let stress_m5p_gs = v(xlna.xcore.xout.g5p)
+let stress_m2p_gd = v(xlna.xcore.xcg_g2p) - v(xlna.xcore.cgp)
+let stress_m2p_gs = v(xlna.xcore.xcg_g2p) - v(inp)
+let stress_m2n_gd = v(xlna.xcore.xcg_g2n) - v(xlna.xcore.cgn)
+let stress_m2n_gs = v(xlna.xcore.xcg_g2n) - v(inn)
+let stress_m1p_gd = v(xlna.xcore.xcs_g1p) - v(xlna.xcore.xcs_d1p)
+let stress_m1p_gs = v(xlna.xcore.xcs_g1p)
+let stress_m5p_gd = v(xlna.xcore.xout_g5p) - v(outp)
+let stress_m5p_gs = v(xlna.xcore.xout_g5p)
 
 * untyped, so they are written under their own names rather than as i() and v()
 settype notype isupply stress_m2p_gd stress_m2p_gs stress_m2n_gd stress_m2n_gs

@@ -1,0 +1,605 @@
+# lna_core: the LNA core (lna_cg, lna_cs, lna_out, both halves), drawn with the kit's
+# Magic device generators and wired by hand.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
+#
+# writes build/gds/lna_core.gds. Run it from the project's root (make layout).
+#
+# Plan. The halves are mirror images about x = 0: the P half on the left, the N half on the
+# right. Each matched pair is one row of units centred on x = 0, common-centroid (P N N P; with
+# an odd finger count the units differ by one finger and the centroids by half a finger), with
+# shorted dummies at both ends and a substrate or n-well ring around the row. Load resistors are common-centroid for an even
+# count a half and interdigitated (P N P N) for an odd one; the gate resistors are nested
+# common-centroid chains. Layers: li and m1 inside devices, m2 bands over the source, drain and
+# gate strips of each unit, m3 tracks along each row (one per net), m4 channels between rows
+# (P nets at x < 0, N nets mirrored), MIM capacitors at the top (bottom plate m3, top plate m4).
+# From the top: MIM row, M2, RL1, RL2, PMOS (M4, M6, MEN), Rout, NMOS (M3, M1, M5), gate
+# resistors; MOS decoupling beside the PMOS and NMOS rows, reached by channels at the sides.
+# A size is changed in the table below alone; the rows, channels and MIM row follow it.
+
+# ---- device sizes, named as the netlist's instances (one half unless said) ----------------
+# MOS: W L nf of one netlist instance, and the number of such instances in one half
+set size(XM2)  {27   0.3  3  1}
+set size(XM1)  {600  0.5  60 1}
+set size(XM3)  {276  0.15 23 1}
+set size(XM4)  {580  0.18 29 2}
+set size(XM5)  {130  0.3  13 1}
+set size(XM6)  {216  0.15 12 1}
+set size(XMEN) {4    0.15 1  1}
+# MOS decoupling, both halves together: XDC1..7 of lna_cs (NMOS) and of lna_out (PMOS)
+set size(XDCN) {1000 1    50 7}
+set size(XDCP) {1000 1    50 7}
+# res_high_po: w l, and the number of parallel units in one half
+set size(XRL1) {5.73 3.0   1}
+set size(XRL2) {5.73 2.4   2}
+set size(XRO)  {5.73 0.833 3}
+set size(XRB1) {0.35 160   1}
+set size(XRB2) {0.35 160   1}
+set size(XRB4) {0.35 160   1}
+set size(XRB5) {0.35 537   1}
+# cap_mim_m3_1: w l (drawn as an n x n array of equal units of 30 um or less)
+set size(XC1)  {75 75}
+set size(XC2)  {16 16}
+set size(XC4)  {86 86}
+set size(XC5)  {32 32}
+
+# the first two entries are lengths: keep them real, so that no division truncates
+foreach name [array names size] {
+    foreach i {0 1} { lset size($name) $i [expr {double([lindex $size($name) $i])}] }
+}
+
+# ---- helpers ------------------------------------------------------------------------------
+cellname rename (UNNAMED) lna_core
+snap internal
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc setbox {x0 y0 x1 y1} {
+    box values [g [expr {min($x0, $x1)}]]um [g [expr {min($y0, $y1)}]]um \
+        [g [expr {max($x0, $x1)}]]um [g [expr {max($y0, $y1)}]]um
+}
+proc R {layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; paint $layer }
+# via1 to via3 through the kit's procedures, which add the metal enclosures
+proc V {n x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; sky130::via${n}_draw }
+proc mcon {x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; sky130::mcon_draw }
+proc label_at {name layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; label $name c $layer; port make }
+
+# one cell per set of parameters, placed with its origin (its centre) at x y, mirrored
+# left to right if args start with "mirror"
+proc put {dev name x y args} {
+    global defs
+    set orient [expr {[lindex $args 0] eq "mirror" ? "h" : "0"}]
+    if {$orient eq "h"} { set args [lrange $args 1 end] }
+    set key [list $dev {*}$args]
+    if {![info exists defs($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$dev tmp_gen {*}$args
+        set defs($key) [instance list celldef tmp_gen]
+        select cell tmp_gen
+        delete
+    }
+    getcell $defs($key) $orient child 0 0 parent [g $x]um [g $y]um
+    identify $name
+    select clear
+}
+
+# m3 tracks, collected by net and joined to m4 channels at the end
+# (tags say which channels a track joins: c the central ones, side those beside the
+# decoupling rows)
+proc track {net x0 x1 y0 y1 {tags c}} {
+    global tracks
+    R m3 $x0 $y0 $x1 $y1
+    lappend tracks($net) [list [expr {min($x0, $x1)}] [expr {max($x0, $x1)}] $y0 $y1 $tags]
+}
+# a channel: m4 from its net's lowest track to its highest (or to ytop), each track reaching it
+proc channel {net x w {tags c} {ytop {}}} {
+    global tracks
+    set lo 1e9; set hi -1e9
+    foreach t $tracks($net) {
+        lassign $t x0 x1 y0 y1 ttags
+        set hit 0
+        foreach tag $tags { if {$tag in $ttags} { set hit 1 } }
+        # off the axis, only tracks that reach the channel's side of it
+        if {!$hit || ($x < 0 && $x0 >= 0) || ($x > 0 && $x1 <= 0)} continue
+        if {$x0 > $x - $w / 2} { R m3 [expr {$x - $w / 2}] $y0 $x1 $y1 }
+        if {$x1 < $x + $w / 2} { R m3 $x0 $y0 [expr {$x + $w / 2}] $y1 }
+        V 3 [expr {$x - $w / 2 + 0.1}] [expr {$y0 + 0.06}] [expr {$x + $w / 2 - 0.1}] [expr {$y1 - 0.06}]
+        set lo [expr {min($lo, $y0)}]; set hi [expr {max($hi, $y1)}]
+    }
+    if {$ytop ne {}} { set hi [expr {max($hi, $ytop)}] }
+    # a size change that brings two channels together stops the script here
+    foreach other [array names ::chans] {
+        if {$other eq $net} continue
+        foreach c $::chans($other) {
+            lassign $c ox olo ohi ow
+            if {abs($ox - $x) < ($w + $ow) / 2 + 0.3 && $lo < $ohi + 0.3 && $olo < $hi + 0.3} {
+                error "the channels of $net and $other meet at x = $x"
+            }
+        }
+    }
+    R m4 [expr {$x - $w / 2}] $lo [expr {$x + $w / 2}] $hi
+    lappend ::chans($net) [list $x $lo $hi $w]
+}
+
+# ---- MOS rows ----------------------------------------------------------------------------
+# units: {half nf} from left to right, half p, n or x (a lone device) or d (a dummy, gate,
+# drain and source on the ring). nets: half -> {D net S net G net}. Returns the row's top y.
+proc mos_row {model L wf units nets xc yb {tags c}} {
+    set p [expr {max($L, 0.19) + 0.29}]
+    set alt [expr {$L < 0.26}]
+    set pw [expr {max($L - 0.04, 0.29)}]
+    set gd 0.8
+    set hb [expr {min(3.0, ($wf - 0.9) / 2)}]
+    set hg 3.0
+    set tot [expr {-$gd}]
+    foreach u $units { set tot [expr {$tot + [lindex $u 1] * $p + 0.29 + $gd}] }
+    set top [expr {$wf / 2 + 0.23 + $hg}]
+    set bot [expr {$alt ? $top : $wf / 2 + 0.46}]
+    set yc [expr {$yb + 1.3 + $bot}]
+    set rx0 [expr {$xc - $tot / 2 - 1.2}]; set rx1 [expr {$xc + $tot / 2 + 1.2}]
+    set ry0 [expr {$yc - $bot - 0.8}]; set ry1 [expr {$yc + $top + 0.8}]
+    if {$xc == 0} { set ::xmax [expr {max($::xmax, $rx1 + 0.5)}] }
+    set bands(S) [list [expr {$yc - $wf / 2 + 0.15}] [expr {$yc - $wf / 2 + 0.15 + $hb}]]
+    set bands(D) [list [expr {$yc + $wf / 2 - 0.15 - $hb}] [expr {$yc + $wf / 2 - 0.15}]]
+    set bands(T) [list [expr {$yc + $wf / 2 + 0.23}] [expr {$yc + $wf / 2 + 0.23 + $hg}]]
+    set bands(B) [list [expr {$yc - $wf / 2 - 0.23 - $hg}] [expr {$yc - $wf / 2 - 0.23}]]
+    set x [expr {$xc - $tot / 2}]
+    set n 0
+    set placed {}
+    foreach u $units {
+        lassign $u h nf
+        set dw [expr {$nf * $p + 0.29}]
+        set xu [expr {$x + $dw / 2}]
+        set xs0 [expr {$xu - $nf * $p / 2}]
+        set xsn [expr {$xu + $nf * $p / 2}]
+        # units right of the row's centre are mirrored, so that the halves are mirror images;
+        # o(k) is the generator's own index of stripe k counted from the left
+        set m [expr {$xu > $xc}]
+        # where source and drain differ, their m1 covers only their own band (sources below,
+        # drains above), which keeps the m1 stripes of the two from facing each other
+        set cov {}
+        if {$h ne "d" && [dict get $nets $h D] ne [dict get $nets $h S]} {
+            set X [expr {int(ceil(100 * ($hb + 0.4) / $wf))}]
+            if {$X < 100} { set cov [list viasrc +$X viadrn -$X] }
+        }
+        put $model u[incr ::nunit] $xu $yc {*}[expr {$m ? "mirror" : ""}] w $wf l $L nf $nf guard 0 {*}$cov
+        if {$h eq "d"} {
+            # gate, drain and source shorted, and tied to the ring
+            R m1 [expr {$xs0 - 0.115}] [expr {$yc + $wf / 2 - 0.3}] [expr {$xsn + 0.115}] [expr {$yc + $wf / 2 + 0.39}]
+            R m1 [expr {$xs0 - 0.115}] [expr {$yc - $wf / 2 + 0.3}] [expr {$xsn + 0.115}] [expr {$yc - $wf / 2 - 0.39}]
+            if {$n == 0} {
+                R m1 $rx0 [expr {$yc - 0.5}] [expr {$xs0 + 0.115}] [expr {$yc + 0.5}]
+            } else {
+                R m1 [expr {$xsn - 0.115}] [expr {$yc - 0.5}] $rx1 [expr {$yc + 0.5}]
+            }
+        } else {
+            for {set k 0} {$k <= $nf} {incr k} {
+                set xs [expr {$xs0 + $k * $p}]
+                lassign $bands([expr {($m ? $nf - $k : $k) % 2 ? "S" : "D"}]) b0 b1
+                V 1 [expr {$xs - 0.13}] $b0 [expr {$xs + 0.13}] $b1
+            }
+            foreach b {S D} {
+                lassign $bands($b) b0 b1
+                R m2 [expr {$xs0 - 0.18}] [expr {$b0 - 0.05}] [expr {$xsn + 0.18}] [expr {$b1 + 0.05}]
+                lappend placed [list $b [dict get $nets $h $b] [expr {$xs0 - 0.18}] [expr {$xsn + 0.18}]]
+            }
+            # (a single finger has contacts at both ends whatever its length)
+            set ualt [expr {$alt && $nf > 1}]
+            if {!$ualt} {
+                # the lower contacts too, joined so that no m1 piece is below the minimum area
+                set xa [expr {min($xs0 + $p / 2 - $pw / 2, $xu - 0.3)}]
+                set xb [expr {max($xsn - $p / 2 + $pw / 2, $xu + 0.3)}]
+                R m1 $xa [expr {$yc - $wf / 2 - 0.16}] $xb [expr {$yc - $wf / 2 - 0.39}]
+            }
+            # gate straps: every finger's contact on top, or alternately top and bottom (the
+            # generator's odd fingers on top)
+            foreach {b s first step} [expr {$ualt ? {T 1 1 2 B -1 0 2} : {T 1 0 1}}] {
+                set js {}
+                for {set j 0} {$j < $nf} {incr j} {
+                    set jo [expr {$m ? $nf - 1 - $j : $j}]
+                    if {$jo >= $first && ($jo - $first) % $step == 0} { lappend js $j }
+                }
+                if {$js eq {}} continue
+                set xa [expr {$xu + ([lindex $js 0] + 0.5 - $nf / 2.0) * $p - $pw / 2}]
+                set xb [expr {$xu + ([lindex $js end] + 0.5 - $nf / 2.0) * $p + $pw / 2}]
+                if {$xb - $xa < 0.6} { set mid [expr {($xa + $xb) / 2}]; set xa [expr {$mid - 0.3}]; set xb [expr {$mid + 0.3}] }
+                set y0 [expr {$yc + $s * ($wf / 2 + 0.16)}]
+                R m1 $xa $y0 $xb [expr {$y0 + $s * 0.5}]
+                V 1 [expr {$xa + 0.05}] [expr {$y0 + $s * 0.12}] [expr {$xb - 0.05}] [expr {$y0 + $s * 0.38}]
+                lassign $bands($b) b0 b1
+                R m2 $xa $b0 $xb $b1
+                lappend placed [list $b [dict get $nets $h G] $xa $xb]
+            }
+        }
+        set x [expr {$x + $dw + $gd}]
+        incr n
+    }
+    # one m3 track per net along each band, with via2 down to the bands of that net
+    foreach b {S D T B} {
+        set order {}
+        foreach pl $placed { if {[lindex $pl 0] eq $b && [lindex $pl 1] ni $order} { lappend order [lindex $pl 1] } }
+        if {$order eq {}} continue
+        lassign $bands($b) b0 b1
+        # two tracks sit at the edges of their band, narrow, so that the halves face each other little
+        set th [expr {[llength $order] == 1 ? $b1 - $b0 - 0.2 : min(0.8, ($b1 - $b0 - 0.6) / 2)}]
+        foreach net $order slot {0 1} {
+            if {$net eq {}} continue
+            set t0 [expr {$slot ? $b1 - 0.1 - $th : $b0 + 0.1}]
+            set t1 [expr {$t0 + $th}]
+            track $net [expr {$rx0 - 0.5}] [expr {$rx1 + 0.5}] $t0 $t1 $tags
+            foreach pl $placed {
+                lassign $pl pb pn xa xb
+                if {$pb eq $b && $pn eq $net} { V 2 [expr {$xa + 0.1}] [expr {$t0 + 0.1}] [expr {$xb - 0.1}] [expr {$t1 - 0.1}] }
+            }
+            if {$net in {vss vdd}} {
+                foreach rx [list $rx0 $rx1] {
+                    V 1 [expr {$rx - 0.13}] [expr {$t0 + 0.1}] [expr {$rx + 0.13}] [expr {$t1 - 0.1}]
+                    V 2 [expr {$rx - 0.14}] [expr {$t0 + 0.1}] [expr {$rx + 0.14}] [expr {$t1 - 0.1}]
+                }
+                set railed 1
+            }
+        }
+    }
+    # ring: substrate ties, or an n-well with its ties, with m1 over its li
+    setbox $rx0 $ry0 $rx1 $ry1
+    if {$model eq "nfet_01v8"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    foreach {x0 y0 x1 y1} [list $rx0 $ry0 $rx0 $ry1  $rx1 $ry0 $rx1 $ry1  $rx0 $ry0 $rx1 $ry0  $rx0 $ry1 $rx1 $ry1] {
+        if {$x0 == $x1} {
+            mcon [expr {$x0 - 0.085}] [expr {$y0 + 0.4}] [expr {$x0 + 0.085}] [expr {$y1 - 0.4}]
+        } else {
+            mcon [expr {$x0 + 0.4}] [expr {$y0 - 0.085}] [expr {$x1 - 0.4}] [expr {$y0 + 0.085}]
+        }
+        R m1 [expr {$x0 - 0.25}] [expr {$y0 - 0.25}] [expr {$x1 + 0.25}] [expr {$y1 + 0.25}]
+    }
+    if {![info exists railed]} {
+        # the ring reaches vss at the axis, through a stack on its lower side
+        V 1 -0.4 [expr {$ry0 - 0.13}] 0.4 [expr {$ry0 + 0.13}]
+        V 2 -0.4 [expr {$ry0 - 0.14}] 0.4 [expr {$ry0 + 0.14}]
+        track vss -0.5 0.5 [expr {$ry0 - 0.3}] [expr {$ry0 + 0.3}]
+    }
+    return [expr {$ry1 + 0.5}]
+}
+
+# ---- resistor rows -------------------------------------------------------------------------
+proc res_dev {w} { return res_high_po_[string map {. p} [format %.2f $w]] }
+
+# Load resistors: one stripe per unit, units {p n d} from left to right, nets half -> {T net B net};
+# a dummy is shorted and hangs on its B net. Returns the row's top y.
+proc res_row {w l units nets yb {btags c}} {
+    set pitch [expr {$w + 0.48}]
+    set nx [llength $units]
+    set yc [expr {$yb + $l / 2 + 2.6}]
+    put [res_dev $w] r[incr ::nunit] 0 $yc l $l nx $nx guard 0
+    set x0 [expr {-($nx - 1) * $pitch / 2 - $w / 2 - 0.5}]
+    set bands(T) [list [expr {$yc + $l / 2 + 0.1}] [expr {$yc + $l / 2 + 1.9}]]
+    set bands(B) [list [expr {$yc - $l / 2 - 1.9}] [expr {$yc - $l / 2 - 0.1}]]
+    set placed {}
+    set i 0
+    foreach h $units {
+        set x [expr {($i - ($nx - 1) / 2.0) * $pitch}]
+        set xa [expr {$x - $w / 2 + 0.15}]; set xb [expr {$x + $w / 2 - 0.15}]
+        if {$h eq "d"} {
+            R m1 [expr {$x - 0.5}] [expr {$yc - $l / 2 - 0.3}] [expr {$x + 0.5}] [expr {$yc + $l / 2 + 0.3}]
+            set ends {B}
+            set h [lindex $units [expr {$i ? $i - 1 : 1}]]
+        } else {
+            set ends {T B}
+        }
+        foreach b $ends {
+            lassign $bands($b) b0 b1
+            V 1 [expr {$xa + 0.05}] [expr {$b0 + 0.05}] [expr {$xb - 0.05}] [expr {$b1 - 0.05}]
+            R m2 $xa $b0 $xb $b1
+            lappend placed [list $b [dict get $nets $h $b] $xa $xb]
+        }
+        incr i
+    }
+    foreach b {T B} {
+        set order {}
+        foreach pl $placed { if {[lindex $pl 0] eq $b && [lindex $pl 1] ni $order} { lappend order [lindex $pl 1] } }
+        lassign $bands($b) b0 b1
+        set th [expr {[llength $order] == 1 ? $b1 - $b0 - 0.2 : ($b1 - $b0 - 0.6) / 2}]
+        foreach net $order slot {0 1} {
+            if {$net eq {}} continue
+            set t0 [expr {$slot ? $b1 - 0.1 - $th : $b0 + 0.1}]
+            set t1 [expr {$t0 + $th}]
+            track $net $x0 [expr {-$x0}] $t0 $t1 [expr {$b eq "B" ? $btags : "c"}]
+            foreach pl $placed {
+                lassign $pl pb pn xa xb
+                if {$pb eq $b && $pn eq $net} { V 2 [expr {$xa + 0.1}] [expr {$t0 + 0.06}] [expr {$xb - 0.1}] [expr {$t1 - 0.06}] }
+            }
+        }
+    }
+    return [expr {$yc + $l / 2 + 2.6}]
+}
+
+# m1 between the ends of stripes i and i + 1, above (side 1) or below (side -1) the row
+proc rbridge {X i yc s side} {
+    set y [expr {$yc + $side * ($s / 2 + 0.6)}]
+    R m1 [expr {[lindex $X $i] - 0.125}] $y [expr {[lindex $X [expr {$i + 1}]] + 0.125}] [expr {$y + $side * 0.8}]
+}
+
+# Gate bias resistors: nested pairs, outer first, each {k s gate_p gate_n vb}: the P chain is a
+# block of k stripes on the left and one on the right (P N ... N P), the N chain the two blocks
+# inside it, so each pair is common-centroid. k is odd: a block enters at one end and leaves
+# at the other. Links between blocks run on m2 below the row, terminals on m3 tracks above.
+proc rb_row {pairs yb} {
+    set w 0.35
+    set pitch 0.83
+    set s [lindex $pairs 0 1]
+    set left {}; set right {}
+    foreach pr $pairs {
+        lassign $pr k
+        set left [concat $left [lrepeat $k "$pr P a"] [lrepeat $k "$pr N a"]]
+        set right [concat [lrepeat $k "$pr N b"] [lrepeat $k "$pr P b"] $right]
+    }
+    set stripes [concat [list d] $left $right [list d]]
+    set nx [llength $stripes]
+    set nlink [expr {2 * [llength $pairs]}]
+    set yc [expr {$yb + $s / 2 + 2.7 + 0.7 * $nlink}]
+    put [res_dev $w] r[incr ::nunit] 0 $yc l $s nx $nx guard 0
+    set top [expr {$yc + $s / 2}]
+    set bot [expr {$yc - $s / 2}]
+    set X {}
+    for {set i 0} {$i < $nx} {incr i} { lappend X [expr {($i - ($nx - 1) / 2.0) * $pitch}] }
+    set stubs {}
+    set link 0
+    foreach pr $pairs {
+        lassign $pr k _ gp gn vb
+        foreach half {P N} gate [list $gp $gn] {
+            set a [lsearch -exact $stripes "$pr $half a"]
+            set b [lsearch -exact $stripes "$pr $half b"]
+            for {set j 0} {$j < $k - 1} {incr j} {
+                rbridge $X [expr {$a + $j}] $yc $s [expr {$j % 2 ? 1 : -1}]
+                rbridge $X [expr {$b + $j}] $yc $s [expr {$j % 2 ? -1 : 1}]
+            }
+            set ea [expr {$a + $k - 1}]
+            if {$b == $ea + 1} {
+                rbridge $X $ea $yc $s -1
+            } else {
+                set y [expr {$bot - 2.65 - 0.7 * $link}]
+                foreach i [list $ea $b] {
+                    R m1 [expr {[lindex $X $i] - 0.18}] [expr {$y - 0.2}] [expr {[lindex $X $i] + 0.18}] [expr {$bot - 1.0}]
+                    V 1 [expr {[lindex $X $i] - 0.13}] [expr {$y - 0.13}] [expr {[lindex $X $i] + 0.13}] [expr {$y + 0.13}]
+                }
+                R m2 [expr {[lindex $X $ea] - 0.18}] [expr {$y - 0.18}] [expr {[lindex $X $b] + 0.18}] [expr {$y + 0.18}]
+                incr link
+            }
+            # P: gate on the left block, bias on the right; N: bias on the left, gate on the right
+            set ends [expr {$half eq "P" ? [list $a $gate [expr {$b + $k - 1}] $vb] : [list $a $vb [expr {$b + $k - 1}] $gate]}]
+            foreach {i net} $ends { lappend stubs $i $net }
+        }
+    }
+    # dummies: shorted, on the outer pair's bias line
+    foreach i [list 0 [expr {$nx - 1}]] {
+        R m1 [expr {[lindex $X $i] - 0.125}] $bot [expr {[lindex $X $i] + 0.125}] $top
+        lappend stubs $i [lindex $pairs 0 4]
+    }
+    # tracks above: per pair, the two gate nets share a height (they lie on either side of the
+    # axis), the bias line has its own
+    set ty [expr {$top + 2.6}]
+    foreach pr $pairs {
+        lassign $pr k _ gp gn vb
+        foreach nets [list [list $gp $gn] [list $vb]] {
+            foreach net $nets {
+                set xsn {}
+                foreach {i n} $stubs { if {$n eq $net} { lappend xsn [lindex $X $i] } }
+                track $net [expr {[tcl::mathfunc::min {*}$xsn] - 0.3}] [expr {[tcl::mathfunc::max {*}$xsn] + 0.3}] $ty [expr {$ty + 0.5}]
+                foreach x $xsn {
+                    V 1 [expr {$x - 0.13}] [expr {$top + 0.3}] [expr {$x + 0.13}] [expr {$top + 1.7}]
+                    R m2 [expr {$x - 0.18}] [expr {$top + 0.25}] [expr {$x + 0.18}] [expr {$ty + 0.44}]
+                    V 2 [expr {$x - 0.14}] [expr {$ty + 0.06}] [expr {$x + 0.14}] [expr {$ty + 0.44}]
+                }
+            }
+            set ty [expr {$ty + 0.9}]
+        }
+    }
+    return [expr {$ty + 0.5}]
+}
+
+# ---- MIM capacitors ------------------------------------------------------------------------
+# An n x n array of equal units, x0 its left edge and yb its lower edge, mirrored (the N half's)
+# or not. The bottom plates are joined on m3 over the whole array; the top plates are joined by
+# an m4 bar under it. Returns {x0 x1 bar_x0 bar_x1}.
+proc mim {w l x0 yb mirror} {
+    set n [expr {int(ceil(max($w, $l) / 30.0))}]
+    set uw [g [expr {$w / $n}]]; set ul [g [expr {$l / $n}]]
+    set W [expr {$n * ($uw + 3.06) - 1.2}]
+    set H [expr {$n * ($ul + 1.6)}]
+    put cap_mim_m3_1 c[incr ::nunit] [expr {$x0 + $W / 2}] [expr {$yb + $H / 2}] {*}[expr {$mirror ? "mirror" : ""}] \
+        w $uw l $ul nx $n ny $n
+    R m3 $x0 [expr {$yb + 0.6}] [expr {$x0 + $W}] [expr {$yb + $H - 0.6}]
+    for {set c 0} {$c < $n} {incr c} {
+        # the centre of column c's plate, where its top plate comes down
+        set cx [expr {$x0 + ($mirror ? 1.66 : 0.2) + $uw / 2 + $c * ($uw + 3.06)}]
+        R m4 [expr {$cx - 0.26}] [expr {$yb - 1.8}] [expr {$cx + 0.26}] [expr {$yb + 1.2}]
+        if {$c == 0} { set bx0 [expr {$cx - 0.26}] }
+    }
+    set bx1 [expr {$cx + 0.26}]
+    R m4 $bx0 [expr {$yb - 1.8}] $bx1 [expr {$yb - 0.4}]
+    return [list $x0 [expr {$x0 + $W}] $bx0 $bx1]
+}
+
+# ---- assembly ------------------------------------------------------------------------------
+set nunit 0
+set gap 1.5
+set xmax 0
+
+# MOS pair: F fingers a half as P N N P (split unevenly when F is odd), a dummy at each end
+proc pair_units {name} {
+    lassign $::size($name) W L nf count
+    set F [expr {$nf * $count}]
+    set a [expr {($F + 1) / 2}]; set b [expr {$F / 2}]
+    return [list {d 1} [list p $a] [list n $b] [list n $a] [list p $b] {d 1}]
+}
+proc pair_row {name model nets yb} {
+    lassign $::size($name) W L nf count
+    return [mos_row $model $L [expr {double($W) / $nf}] [pair_units $name] $nets 0 $yb]
+}
+# resistor units: P N N P repeated for an even count, P N P N for an odd one
+proc res_units {count} {
+    set u [expr {$count % 2 ? [lrepeat $count p n] : [lrepeat [expr {$count / 2}] p n n p]}]
+    return [concat d [join $u] d]
+}
+proc load_row {name tnets bnet yb {btags c}} {
+    lassign $::size($name) w l count
+    lassign $tnets tp tn
+    return [res_row $w $l [res_units $count] [list p [list T $tp B $bnet] n [list T $tn B $bnet]] $yb $btags]
+}
+# gate resistor pair: k stripes a block, k odd, each stripe 30 um or less
+proc rb_pair {name gp gn vb} {
+    lassign $::size($name) w l
+    set k 1
+    while {$l / (2 * $k) > 30} { incr k 2 }
+    return [list $k [expr {$l / (2 * $k)}] $gp $gn $vb]
+}
+
+# vss rail along the bottom
+set half_width 200
+track vss -$half_width $half_width 0 2 {c side}
+# gate resistors: one row for each length, the pairs of a row nested
+set rows {}
+foreach {name g vb} {XRB5 g5 vb5 XRB4 g4 vb4 XRB2 g2 vb_cg XRB1 g1 vb_cs} {
+    dict lappend rows [lindex $size($name) 1] [rb_pair $name ${g}p ${g}n $vb]
+}
+set y 3
+dict for {l pairs} $rows { set y [expr {[rb_row $pairs $y] + $gap}] }
+
+# NMOS rows, with the NMOS decoupling beside them
+set ynmos $y
+set y [pair_row XM5 nfet_01v8 {p {D outp S vss G g5p} n {D outn S vss G g5n}} $ynmos]
+set y [pair_row XM1 nfet_01v8 {p {D d1p S vss G g1p} n {D d1n S vss G g1n}} [expr {$y + $gap}]]
+set y [pair_row XM3 nfet_01v8 {p {D csp S d1p G vb_casc} n {D csn S d1n G vb_casc}} [expr {$y + $gap}]]
+
+# decoupling: count units a side of nf / 2 fingers (count * nf fingers in all, as the netlist's
+# count instances), in two rows a side beside the rows of pairs, the right side mirroring the
+# left. Returns the rows' outer x and their top.
+proc decap_rows {name model nets yb x_in} {
+    lassign $::size($name) W L nf count
+    if {$nf % 2} { error "$name: nf must be even, to split it between the two sides" }
+    set unf [expr {$nf / 2}]
+    set p [expr {max($L, 0.19) + 0.29}]
+    set y $yb
+    set xout $x_in
+    foreach units [list [expr {($count + 1) / 2}] [expr {$count / 2}]] {
+        if {$units == 0} continue
+        set tot [expr {$units * ($unf * $p + 0.29) + ($units - 1) * 0.8}]
+        set xc [expr {$x_in + $tot / 2 + 1.7}]
+        set row [lrepeat $units [list x $unf]]
+        mos_row $model $L [expr {$W / $nf}] $row $nets -$xc $y side
+        set y [expr {[mos_row $model $L [expr {$W / $nf}] $row $nets $xc $y side] + $::gap}]
+        set xout [expr {max($xout, $x_in + $tot + 3.4)}]
+    }
+    return [list $xout $y]
+}
+# clear of the rows of pairs and of the channels (which reach x = 46.25)
+lassign [decap_rows XDCN nfet_01v8 {x {D vss S vss G cmcs}} $ynmos [expr {max($xmax, 46.25) + 3}]] x_side ytop
+# the load rows' tracks run out to the side channels, so they stay above the decoupling rows
+set y [expr {max($y, $ytop - $gap)}]
+
+set y [load_row XRO {outp outn} cmout [expr {$y + $gap}] {c rl}]
+
+# PMOS rows and their decoupling
+set ypmos [expr {$y + $gap}]
+set y [pair_row XM4 pfet_01v8 {p {D csp S vdd G g4p} n {D csn S vdd G g4n}} $ypmos]
+set y [pair_row XM6 pfet_01v8 {p {D outp S vdd G csn} n {D outn S vdd G csp}} [expr {$y + $gap}]]
+lassign $size(XMEN) W L nf
+set y [mos_row pfet_01v8 $L [expr {double($W) / $nf}] [list [list x $nf]] {x {D cmcs S vdd G en}} 0 [expr {$y + $gap}]]
+lassign [decap_rows XDCP pfet_01v8 {x {D vdd S vdd G cmout}} $ypmos [expr {max($xmax, 46.25) + 3}]] xout ytop
+set x_side [expr {max($x_side, $xout)}]
+set y [expr {max($y, $ytop - $gap)}]
+
+set y [load_row XRL2 {csp csn} cmcs [expr {$y + $gap}] {c rl}]
+set y [load_row XRL1 {cgp cgn} vdd [expr {$y + $gap}] {c rl}]
+set y [pair_row XM2 nfet_01v8 {p {D cgp S inp G g2p} n {D cgn S inn G g2n}} [expr {$y + $gap}]]
+
+# MIM row: C5, C2, C4, C1 outward from the axis on each side, bottom edges at ymim.
+# The bottom plate (m3) is the driving side in every pair, where its larger parasitic
+# capacitance hurts least: the pins for C1 and C4, the CS output csp/csn for C2 (rather than the
+# M2 gate) and the CG drain cgp/cgn for C5 (rather than the M5 gate). The top plates (m4) face
+# the gates, which then see only the small plate-to-plate fringe.
+set ymim [g [expr {$y + 12}]]
+set xo 2
+foreach c {XC5 XC2 XC4 XC1} {
+    lassign $size($c) w l
+    set n [expr {int(ceil(max($w, $l) / 30.0))}]
+    set W [expr {$n * ([g [expr {$w / $n}]] + 3.06) - 1.2}]
+    set mimp($c) [mim $w $l [expr {-$xo - $W}] $ymim 0]
+    set mimn($c) [mim $w $l $xo $ymim 1]
+    set xo [expr {$xo + $W + 3}]
+}
+# C1 and C4 share the pin: one bottom plate
+foreach s {-1 1} {
+    set a [expr {$s > 0 ? [lindex $mimn(XC4) 1] : [lindex $mimp(XC1) 1]}]
+    set b [expr {$s > 0 ? [lindex $mimn(XC1) 0] : [lindex $mimp(XC4) 0]}]
+    R m3 $a [expr {$ymim + 0.6}] $b [expr {$ymim + 10}]
+}
+
+# Under the MIM row: the C5 nets rise straight to it; the others rise in channels near the axis
+# and turn outward on m3 jogs, one height each, to m4 stubs under the plates. A bottom plate is
+# reached through an m3 tongue hanging from it, a top plate through its bar.
+foreach s {-1 1} h {p n} {
+    upvar 0 mim$h m
+    lassign $m(XC5) x0 x1 bx0 bx1
+    set xt [expr {$s < 0 ? $x1 - 5 : $x0 + 5}]
+    R m3 [expr {$xt - 0.75}] [expr {$ymim - 3.0}] [expr {$xt + 0.75}] [expr {$ymim + 1.0}]
+    track cg$h [expr {$xt - 0.75}] [expr {$xt + 0.75}] [expr {$ymim - 3.0}] [expr {$ymim - 2.2}]
+    set chan(cg$h) $xt
+    set chan(g5$h) [expr {($bx0 + $bx1) / 2}]
+    set j 0
+    foreach {net c cx plate} [list cs$h XC2 30.5 bottom g2$h XC2 33.5 top in$h XC4 36.5 bottom g4$h XC4 39.5 top g1$h XC1 42.5 top] {
+        lassign $m($c) x0 x1 bx0 bx1
+        set cx [expr {$s * $cx}]
+        set chan($net) $cx
+        set jy0 [expr {$ymim - 4.5 - 1.5 * $j}]
+        set jy1 [expr {$jy0 + 0.8}]
+        if {$plate eq "bottom"} {
+            set xt [expr {$s < 0 ? $x1 - 5 : $x0 + 5}]
+            R m3 [expr {$xt - 0.75}] [expr {$ymim - 3.0}] [expr {$xt + 0.75}] [expr {$ymim + 1.0}]
+            V 3 [expr {$xt - 0.65}] [expr {$ymim - 2.94}] [expr {$xt + 0.65}] [expr {$ymim - 2.26}]
+            set top [expr {$ymim - 2.2}]
+            if {$net eq "in$h"} { label_at $net m3 [expr {$xt - 0.5}] [expr {$ymim - 1.5}] [expr {$xt + 0.5}] [expr {$ymim - 0.5}] }
+        } else {
+            set xt [expr {($bx0 + $bx1) / 2}]
+            set top [expr {$ymim - 0.5}]
+        }
+        track $net $xt $cx $jy0 $jy1
+        R m4 [expr {$xt - 0.75}] $jy0 [expr {$xt + 0.75}] $top
+        V 3 [expr {$xt - 0.65}] [expr {$jy0 + 0.06}] [expr {$xt + 0.65}] [expr {$jy1 - 0.06}]
+        incr j
+    }
+}
+
+# ---- channels -------------------------------------------------------------------------------
+channel vss 0 2
+foreach s {-1 1} h {p n} {
+    channel vdd [expr {$s * 4}] 2
+    channel out$h [expr {$s * 10.5}] 1.5
+    channel d1$h [expr {$s * 13.5}] 1.5
+    channel vb_casc [expr {$s * 16.5}] 1.5
+    channel cmcs [expr {$s * 24.5}] 1.5
+    channel en [expr {$s * 45.5}] 1.5
+    channel cg$h $chan(cg$h) 1.5
+    channel g5$h $chan(g5$h) 1.5 c [expr {$ymim - 1.0}]
+    foreach net [list cs$h g2$h in$h g4$h g1$h] { channel $net $chan($net) 1.5 }
+    # beside the decoupling rows
+    channel vss [expr {$s * ($x_side + 1)}] 2 side
+    channel cmcs [expr {$s * ($x_side + 4)}] 1.5 {side rl}
+    channel vdd [expr {$s * ($x_side + 7)}] 2 {side rl}
+    channel cmout [expr {$s * ($x_side + 10)}] 1.5 {side rl}
+}
+
+# ---- ports -----------------------------------------------------------------------------------
+proc label_track {net layer} {
+    lassign [lindex $::tracks($net) 0] x0 x1 y0 y1
+    label_at $net $layer $x0 $y0 [expr {$x0 + 0.5}] $y1
+}
+label_at vss m3 -1 0.5 1 1.5
+foreach net {vb5 vb4 vb_cg vb_cs cmout} { label_track $net m3 }
+foreach net {outp outn vdd vb_casc cmcs en} {
+    lassign [lindex $chans($net) 0] x y0 y1
+    set y [expr {($y0 + $y1) / 2}]
+    label_at $net m4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+}
+
+select top cell
+file mkdir build/gds
+gds write build/gds/lna_core.gds
+quit -noprompt
