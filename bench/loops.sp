@@ -7,10 +7,6 @@ pigwide loops: loop gain of the M4 and M5 self-bias loops by Tian's method
 * for the probes below.
 xcore inp inn outp outn en vb_cg vb_cs vb_casc cmcs vb4 cmout vb5 vdd_lna 0 lna_core
 xbias en vb_cg vb_cs vb_casc vdd_lna 0 lna_bias
-cwinp inp 0 60f
-cwinn inn 0 60f
-cwoutp outp 0 40f
-cwoutn outn 0 40f
 cwvbcg vb_cg 0 20f
 cwvbcs vb_cs 0 20f
 cwvbcasc vb_casc 0 20f

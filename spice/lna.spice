@@ -6,11 +6,7 @@
 xcore inp inn outp outn en vb_cg vb_cs vb_casc cmcs cmcs cmout cmout vdd vss lna_core
 xbias en vb_cg vb_cs vb_casc vdd vss lna_bias
 
-* estimated wire loads from the core to the pins and the bias block
-cwinp inp vss 60f
-cwinn inn vss 60f
-cwoutp outp vss 40f
-cwoutn outn vss 40f
+* estimated wire loads to the bias block, until it is drawn
 cwvbcg vb_cg vss 20f
 cwvbcs vb_cs vss 20f
 cwvbcasc vb_casc vss 20f
