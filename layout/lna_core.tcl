@@ -23,7 +23,7 @@ set size(XM2)  {27   0.3  3  1}
 set size(XM1)  {600  0.5  60 1}
 set size(XM3)  {276  0.15 23 1}
 set size(XM4)  {580  0.18 29 2}
-set size(XM5)  {130  0.3  13 1}
+set size(XM5)  {108  0.25 12 1}
 set size(XM6)  {216  0.15 12 1}
 set size(XMEN) {4    0.15 1  1}
 # MOS decoupling, both halves together: XDC1..7 of lna_cs (NMOS) and of lna_out (PMOS)

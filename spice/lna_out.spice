@@ -2,8 +2,8 @@
 .subckt lna_out cgp cgn csp csn outp outn cmout vb5 vdd vss
 
 * M5 from the own CG drain, L = 0.3 against flicker, gm/ID about 8 at 3.1 mA
-XM5P outp g5p vss vss sky130_fd_pr__nfet_01v8 W=130 L=0.3 nf=13 ad=20.3 as=20.3 pd=144.1 ps=144.1
-XM5N outn g5n vss vss sky130_fd_pr__nfet_01v8 W=130 L=0.3 nf=13 ad=20.3 as=20.3 pd=144.1 ps=144.1
+XM5P outp g5p vss vss sky130_fd_pr__nfet_01v8 W=108 L=0.25 nf=12 ad=15.66 as=18.27 pd=111.5 ps=130.1
+XM5N outn g5n vss vss sky130_fd_pr__nfet_01v8 W=108 L=0.25 nf=12 ad=15.66 as=18.27 pd=111.5 ps=130.1
 
 * M6 DC-coupled to the opposite CS output, mirrors M4 for about 3.1 mA.
 * L = 0.15 against M4's 0.18 keeps its gate load on csn small, which sets the
