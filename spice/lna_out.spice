@@ -1,7 +1,8 @@
 * lna_out: output stage, sums the CG drain and the opposite CS output
 .subckt lna_out cgp cgn csp csn outp outn cmout vb5 vdd vss
 
-* M5 from the own CG drain, L = 0.3 against flicker, gm/ID about 8 at 3.1 mA
+* M5 from the own CG drain, gm/ID about 8 at 3.1 mA. L = 0.25 trades some flicker
+* noise at 40 MHz, where NF has room, for less load on cgp, whose pole sets f_high.
 XM5P outp g5p vss vss sky130_fd_pr__nfet_01v8 W=108 L=0.25 nf=12 ad=15.66 as=18.27 pd=111.5 ps=130.1
 XM5N outn g5n vss vss sky130_fd_pr__nfet_01v8 W=108 L=0.25 nf=12 ad=15.66 as=18.27 pd=111.5 ps=130.1
 
