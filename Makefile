@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: all setup tables sim function test signoff plots crossings layout layout-plot clean
+.PHONY: all setup tables sim op function test signoff plots crossings layout layout-plot clean
 
 all: tables layout test signoff
 
@@ -28,6 +28,10 @@ tables: setup
 # one bench at one corner while designing
 sim: setup layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml $(BENCH) --corner $(CORNER)
+
+# operating point of the schematic, with device currents, gm and headroom
+op: setup
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim bench/design.toml op --corner $(CORNER) --schematic
 
 function: setup layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml function --corner tt

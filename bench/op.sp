@@ -17,23 +17,23 @@ let supply_ma = -1000 * i(vsupply)
 let csp_v = v(xlna.xcore.csp)
 let cgp_v = v(xlna.xcore.cgp)
 let outp_v = v(outp)
-let d1p_v = v(xlna.xcore.xcs_d1p)
+let d1p_v = v(xlna.xcore.xcs.d1p)
 let vb_cs_v = v(xlna.vb_cs)
 let vb_cg_v = v(xlna.vb_cg)
 let vb_casc_v = v(xlna.vb_casc)
-let m1_ma = 1000 * @m.xlna.xcore.xcs_xm1p.msky130_fd_pr__nfet_01v8[id]
-let m2_ma = 1000 * @m.xlna.xcore.xcg_xm2p.msky130_fd_pr__nfet_01v8[id]
-let m5_ma = 1000 * @m.xlna.xcore.xout_xm5p.msky130_fd_pr__nfet_01v8[id]
-let m1_margin_v = @m.xlna.xcore.xcs_xm1p.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xcs_xm1p.msky130_fd_pr__nfet_01v8[vdsat]
-let m3_margin_v = @m.xlna.xcore.xcs_xm3p.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xcs_xm3p.msky130_fd_pr__nfet_01v8[vdsat]
-let m4_margin_v = abs(@m.xlna.xcore.xcs_xm4pa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlna.xcore.xcs_xm4pa.msky130_fd_pr__pfet_01v8[vdsat])
-let m5_margin_v = @m.xlna.xcore.xout_xm5p.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xout_xm5p.msky130_fd_pr__nfet_01v8[vdsat]
-let m6_margin_v = abs(@m.xlna.xcore.xout_xm6p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlna.xcore.xout_xm6p.msky130_fd_pr__pfet_01v8[vdsat])
-let gm1_ms = 1000 * @m.xlna.xcore.xcs_xm1p.msky130_fd_pr__nfet_01v8[gm]
-let gm4_ms = 2000 * @m.xlna.xcore.xcs_xm4pa.msky130_fd_pr__pfet_01v8[gm]
-let gm2_ms = 1000 * @m.xlna.xcore.xcg_xm2p.msky130_fd_pr__nfet_01v8[gm]
-let gm5_ms = 1000 * @m.xlna.xcore.xout_xm5p.msky130_fd_pr__nfet_01v8[gm]
-let gm6_ms = 1000 * @m.xlna.xcore.xout_xm6p.msky130_fd_pr__pfet_01v8[gm]
+let m1_ma = 1000 * @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[id]
+let m2_ma = 1000 * @m.xlna.xcore.xcg.xm2p.msky130_fd_pr__nfet_01v8[id]
+let m5_ma = 1000 * @m.xlna.xcore.xout.xm5p.msky130_fd_pr__nfet_01v8[id]
+let m1_margin_v = @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[vdsat]
+let m3_margin_v = @m.xlna.xcore.xcs.xm3p.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xcs.xm3p.msky130_fd_pr__nfet_01v8[vdsat]
+let m4_margin_v = abs(@m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[vdsat])
+let m5_margin_v = @m.xlna.xcore.xout.xm5p.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xcore.xout.xm5p.msky130_fd_pr__nfet_01v8[vdsat]
+let m6_margin_v = abs(@m.xlna.xcore.xout.xm6p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlna.xcore.xout.xm6p.msky130_fd_pr__pfet_01v8[vdsat])
+let gm1_ms = 1000 * @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[gm]
+let gm4_ms = 2000 * @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[gm]
+let gm2_ms = 1000 * @m.xlna.xcore.xcg.xm2p.msky130_fd_pr__nfet_01v8[gm]
+let gm5_ms = 1000 * @m.xlna.xcore.xout.xm5p.msky130_fd_pr__nfet_01v8[gm]
+let gm6_ms = 1000 * @m.xlna.xcore.xout.xm6p.msky130_fd_pr__pfet_01v8[gm]
 print supply_ma csp_v cgp_v outp_v d1p_v vb_cs_v vb_cg_v vb_casc_v m1_ma m2_ma m5_ma
 print m1_margin_v m3_margin_v m4_margin_v m5_margin_v m6_margin_v
 print gm1_ms gm4_ms gm2_ms gm5_ms gm6_ms
