@@ -13,8 +13,10 @@
 # common-centroid chains. Layers: li and m1 inside devices, m2 bands over the source, drain and
 # gate strips of each unit, m3 tracks along each row (one per net), m4 channels between rows
 # (P nets at x < 0, N nets mirrored), MIM capacitors at the top (bottom plate m3, top plate m4).
-# From the top: MIM row, M2, RL1, RL2, PMOS (M4, M6, MEN), Rout, NMOS (M3, M1, M5), gate
-# resistors; MOS decoupling beside the PMOS and NMOS rows, reached by channels at the sides.
+# From the top: M5 and RB5 over C5, MIM row, M2, RL1, RL2, PMOS (M4, M6, MEN), Rout, NMOS
+# (M3, M1), gate resistors; MOS decoupling beside the PMOS and NMOS rows, reached by channels at
+# the sides. Signal tracks end over their own units, and the channels of the high-impedance nets
+# (cgp, g5p, csp) sit close to the rows they join.
 # A size is changed in the table below alone; the rows, channels and MIM row follow it.
 
 # ---- device sizes, named as the netlist's instances (one half unless said) ----------------
@@ -89,8 +91,8 @@ proc track {net x0 x1 y0 y1 {tags c}} {
     R m3 $x0 $y0 $x1 $y1
     lappend tracks($net) [list [expr {min($x0, $x1)}] [expr {max($x0, $x1)}] $y0 $y1 $tags]
 }
-# a channel: m4 from its net's lowest track to its highest (or to ytop), each track reaching it
-proc channel {net x w {tags c} {ytop {}}} {
+# a channel: m4 from its net's lowest track to its highest (or on to yend), each track reaching it
+proc channel {net x w {tags c} {yend {}}} {
     global tracks
     set lo 1e9; set hi -1e9
     foreach t $tracks($net) {
@@ -104,7 +106,7 @@ proc channel {net x w {tags c} {ytop {}}} {
         V 3 [expr {$x - $w / 2 + 0.1}] [expr {$y0 + 0.06}] [expr {$x + $w / 2 - 0.1}] [expr {$y1 - 0.06}]
         set lo [expr {min($lo, $y0)}]; set hi [expr {max($hi, $y1)}]
     }
-    if {$ytop ne {}} { set hi [expr {max($hi, $ytop)}] }
+    if {$yend ne {}} { set lo [expr {min($lo, $yend)}]; set hi [expr {max($hi, $yend)}] }
     # a size change that brings two channels together stops the script here
     foreach other [array names ::chans] {
         if {$other eq $net} continue
@@ -224,7 +226,14 @@ proc mos_row {model L wf units nets xc yb {tags c}} {
             if {$net eq {}} continue
             set t0 [expr {$slot ? $b1 - 0.1 - $th : $b0 + 0.1}]
             set t1 [expr {$t0 + $th}]
-            track $net [expr {$rx0 - 0.5}] [expr {$rx1 + 0.5}] $t0 $t1 $tags
+            # signal tracks end over their own units, the channels reach them from either side
+            set xa0 1e9; set xb1 -1e9
+            foreach pl $placed {
+                lassign $pl pb pn xa xb
+                if {$pb eq $b && $pn eq $net} { set xa0 [expr {min($xa0, $xa)}]; set xb1 [expr {max($xb1, $xb)}] }
+            }
+            if {$net in {vss vdd}} { set xa0 [expr {$rx0 - 0.5}]; set xb1 [expr {$rx1 + 0.5}] }
+            track $net $xa0 $xb1 $t0 $t1 $tags
             foreach pl $placed {
                 lassign $pl pb pn xa xb
                 if {$pb eq $b && $pn eq $net} { V 2 [expr {$xa + 0.1}] [expr {$t0 + 0.1}] [expr {$xb - 0.1}] [expr {$t1 - 0.1}] }
@@ -397,8 +406,8 @@ proc rb_row {pairs yb} {
 # ---- MIM capacitors ------------------------------------------------------------------------
 # An n x n array of equal units, x0 its left edge and yb its lower edge, mirrored (the N half's)
 # or not. The bottom plates are joined on m3 over the whole array; the top plates are joined by
-# an m4 bar under it. Returns {x0 x1 bar_x0 bar_x1}.
-proc mim {w l x0 yb mirror} {
+# an m4 bar under it, or over it with side "top". Returns {x0 x1 bar_x0 bar_x1}.
+proc mim {w l x0 yb mirror {side bottom}} {
     set n [expr {int(ceil(max($w, $l) / 30.0))}]
     set uw [g [expr {$w / $n}]]; set ul [g [expr {$l / $n}]]
     set W [expr {$n * ($uw + 3.06) - 1.2}]
@@ -409,11 +418,19 @@ proc mim {w l x0 yb mirror} {
     for {set c 0} {$c < $n} {incr c} {
         # the centre of column c's plate, where its top plate comes down
         set cx [expr {$x0 + ($mirror ? 1.66 : 0.2) + $uw / 2 + $c * ($uw + 3.06)}]
-        R m4 [expr {$cx - 0.26}] [expr {$yb - 1.8}] [expr {$cx + 0.26}] [expr {$yb + 1.2}]
+        if {$side eq "top"} {
+            R m4 [expr {$cx - 0.26}] [expr {$yb + $H - 1.2}] [expr {$cx + 0.26}] [expr {$yb + $H + 1.8}]
+        } else {
+            R m4 [expr {$cx - 0.26}] [expr {$yb - 1.8}] [expr {$cx + 0.26}] [expr {$yb + 1.2}]
+        }
         if {$c == 0} { set bx0 [expr {$cx - 0.26}] }
     }
     set bx1 [expr {$cx + 0.26}]
-    R m4 $bx0 [expr {$yb - 1.8}] $bx1 [expr {$yb - 0.4}]
+    if {$side eq "top"} {
+        R m4 $bx0 [expr {$yb + $H + 0.4}] $bx1 [expr {$yb + $H + 1.8}]
+    } else {
+        R m4 $bx0 [expr {$yb - 1.8}] $bx1 [expr {$yb - 0.4}]
+    }
     return [list $x0 [expr {$x0 + $W}] $bx0 $bx1]
 }
 
@@ -454,9 +471,10 @@ proc rb_pair {name gp gn vb} {
 # vss rail along the bottom
 set half_width 200
 track vss -$half_width $half_width 0 2 {c side}
-# gate resistors: one row for each length, the pairs of a row nested
+# gate resistors: one row for each length, the pairs of a row nested (RB5 is drawn above C5,
+# beside the M5 pair)
 set rows {}
-foreach {name g vb} {XRB5 g5 vb5 XRB4 g4 vb4 XRB2 g2 vb_cg XRB1 g1 vb_cs} {
+foreach {name g vb} {XRB4 g4 vb4 XRB2 g2 vb_cg XRB1 g1 vb_cs} {
     dict lappend rows [lindex $size($name) 1] [rb_pair $name ${g}p ${g}n $vb]
 }
 set y 3
@@ -464,8 +482,7 @@ dict for {l pairs} $rows { set y [expr {[rb_row $pairs $y] + $gap}] }
 
 # NMOS rows, with the NMOS decoupling beside them
 set ynmos $y
-set y [pair_row XM5 nfet_01v8 {p {D outp S vss G g5p} n {D outn S vss G g5n}} $ynmos]
-set y [pair_row XM1 nfet_01v8 {p {D d1p S vss G g1p} n {D d1n S vss G g1n}} [expr {$y + $gap}]]
+set y [pair_row XM1 nfet_01v8 {p {D d1p S vss G g1p} n {D d1n S vss G g1n}} $ynmos]
 set y [pair_row XM3 nfet_01v8 {p {D csp S d1p G vb_casc} n {D csn S d1n G vb_casc}} [expr {$y + $gap}]]
 
 # decoupling: count units a side of nf / 2 fingers (count * nf fingers in all, as the netlist's
@@ -516,15 +533,22 @@ set y [pair_row XM2 nfet_01v8 {p {D cgp S inp G g2p} n {D cgn S inn G g2n}} [exp
 # M2 gate) and the CG drain cgp/cgn for C5 (rather than the M5 gate). The top plates (m4) face
 # the gates, which then see only the small plate-to-plate fringe.
 set ymim [g [expr {$y + 12}]]
-set xo 2
+set xo 10
 foreach c {XC5 XC2 XC4 XC1} {
     lassign $size($c) w l
     set n [expr {int(ceil(max($w, $l) / 30.0))}]
     set W [expr {$n * ([g [expr {$w / $n}]] + 3.06) - 1.2}]
-    set mimp($c) [mim $w $l [expr {-$xo - $W}] $ymim 0]
-    set mimn($c) [mim $w $l $xo $ymim 1]
+    set side [expr {$c eq "XC5" ? "top" : "bottom"}]
+    set mimp($c) [mim $w $l [expr {-$xo - $W}] $ymim 0 $side]
+    set mimn($c) [mim $w $l $xo $ymim 1 $side]
     set xo [expr {$xo + $W + 3}]
+    set height($c) [expr {$n * ([g [expr {$l / $n}]] + 1.6)}]
 }
+
+# Above C5: the M5 pair, then RB5. g5p and g5n stay within a few um of the C5 top plates, and
+# outp and outn come down between the two C5 arrays.
+set y [pair_row XM5 nfet_01v8 {p {D outp S vss G g5p} n {D outn S vss G g5n}} [expr {$ymim + $height(XC5) + 3}]]
+set y [rb_row [list [rb_pair XRB5 g5p g5n vb5]] [expr {$y + $gap}]]
 # C1 and C4 share the pin: one bottom plate
 foreach s {-1 1} {
     set a [expr {$s > 0 ? [lindex $mimn(XC4) 1] : [lindex $mimp(XC1) 1]}]
@@ -532,7 +556,7 @@ foreach s {-1 1} {
     R m3 $a [expr {$ymim + 0.6}] $b [expr {$ymim + 10}]
 }
 
-# Under the MIM row: the C5 nets rise straight to it; the others rise in channels near the axis
+# Under the MIM row: cgp rises straight to C5 (g5p leaves C5 upward); the others rise in channels near the axis
 # and turn outward on m3 jogs, one height each, to m4 stubs under the plates. A bottom plate is
 # reached through an m3 tongue hanging from it, a top plate through its bar.
 foreach s {-1 1} h {p n} {
@@ -542,9 +566,11 @@ foreach s {-1 1} h {p n} {
     R m3 [expr {$xt - 0.75}] [expr {$ymim - 3.0}] [expr {$xt + 0.75}] [expr {$ymim + 1.0}]
     track cg$h [expr {$xt - 0.75}] [expr {$xt + 0.75}] [expr {$ymim - 3.0}] [expr {$ymim - 2.2}]
     set chan(cg$h) $xt
-    set chan(g5$h) [expr {($bx0 + $bx1) / 2}]
+    # g5 rises from the inner end of the bar over C5
+    set chan(g5$h) [expr {$s < 0 ? $bx1 - 0.5 : $bx0 + 0.5}]
+    set ybar(g5$h) [expr {$ymim + $height(XC5) + 1.1}]
     set j 0
-    foreach {net c cx plate} [list cs$h XC2 30.5 bottom g2$h XC2 33.5 top in$h XC4 36.5 bottom g4$h XC4 39.5 top g1$h XC1 42.5 top] {
+    foreach {net c cx plate} [list cs$h XC2 20.5 bottom g2$h XC2 33.5 top in$h XC4 36.5 bottom g4$h XC4 39.5 top g1$h XC1 42.5 top] {
         lassign $m($c) x0 x1 bx0 bx1
         set cx [expr {$s * $cx}]
         set chan($net) $cx
@@ -571,13 +597,13 @@ foreach s {-1 1} h {p n} {
 channel vss 0 2
 foreach s {-1 1} h {p n} {
     channel vdd [expr {$s * 4}] 2
-    channel out$h [expr {$s * 10.5}] 1.5
+    channel out$h [expr {$s * 7.5}] 1.5
     channel d1$h [expr {$s * 13.5}] 1.5
     channel vb_casc [expr {$s * 16.5}] 1.5
     channel cmcs [expr {$s * 24.5}] 1.5
     channel en [expr {$s * 45.5}] 1.5
     channel cg$h $chan(cg$h) 1.5
-    channel g5$h $chan(g5$h) 1.5 c [expr {$ymim - 1.0}]
+    channel g5$h $chan(g5$h) 1.5 c $ybar(g5$h)
     foreach net [list cs$h g2$h in$h g4$h g1$h] { channel $net $chan($net) 1.5 }
     # beside the decoupling rows
     channel vss [expr {$s * ($x_side + 1)}] 2 side
