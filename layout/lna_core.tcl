@@ -13,9 +13,9 @@
 # common-centroid chains. Layers: li and m1 inside devices, m2 bands over the source, drain and
 # gate strips of each unit, m3 tracks along each row (one per net), m4 channels between rows
 # (P nets at x < 0, N nets mirrored), MIM capacitors at the top (bottom plate m3, top plate m4).
-# From the top: M5 and RB5 over C5, MIM row, M2, RL1, RL2, PMOS (M4, M6, MEN), Rout, NMOS
-# (M3, M1), gate resistors; MOS decoupling beside the PMOS and NMOS rows, reached by channels at
-# the sides. Signal tracks end over their own units, and the channels of the high-impedance nets
+# From the top: M5 and RB5 over C5, MIM row (C5, CX, C2, C4, C1 outward from the axis), M2,
+# RL1, RL2, PMOS (M4, M6, MEN), Rout, NMOS (M3, M1), gate resistors; MOS decoupling beside the
+# PMOS and NMOS rows, reached by channels at the sides. Signal tracks end over their own units, and the channels of the high-impedance nets
 # (cgp, g5p, csp) sit close to the rows they join.
 # A size is changed in the table below alone; the rows, channels and MIM row follow it.
 
@@ -33,7 +33,7 @@ set size(XDCN) {1000 1    50 7}
 set size(XDCP) {1000 1    50 7}
 # res_high_po: w l, and the number of parallel units in one half
 set size(XRL1) {5.73 3.0   1}
-set size(XRL2) {5.73 2.4   2}
+set size(XRL2) {5.73 1.95  2}
 set size(XRO)  {5.73 0.833 3}
 set size(XRB1) {0.35 160   1}
 set size(XRB2) {0.35 160   1}
@@ -44,6 +44,7 @@ set size(XC1)  {75 75}
 set size(XC2)  {16 16}
 set size(XC4)  {86 86}
 set size(XC5)  {32 32}
+set size(XCX)  {20 20}
 
 # the first two entries are lengths: keep them real, so that no division truncates
 foreach name [array names size] {
@@ -406,7 +407,8 @@ proc rb_row {pairs yb} {
 # ---- MIM capacitors ------------------------------------------------------------------------
 # An n x n array of equal units, x0 its left edge and yb its lower edge, mirrored (the N half's)
 # or not. The bottom plates are joined on m3 over the whole array; the top plates are joined by
-# an m4 bar under it, or over it with side "top". Returns {x0 x1 bar_x0 bar_x1}.
+# an m4 bar under it, over it with side "top", or not at all with side "none".
+# Returns {x0 x1 bar_x0 bar_x1}.
 proc mim {w l x0 yb mirror {side bottom}} {
     set n [expr {int(ceil(max($w, $l) / 30.0))}]
     set uw [g [expr {$w / $n}]]; set ul [g [expr {$l / $n}]]
@@ -420,7 +422,7 @@ proc mim {w l x0 yb mirror {side bottom}} {
         set cx [expr {$x0 + ($mirror ? 1.66 : 0.2) + $uw / 2 + $c * ($uw + 3.06)}]
         if {$side eq "top"} {
             R m4 [expr {$cx - 0.26}] [expr {$yb + $H - 1.2}] [expr {$cx + 0.26}] [expr {$yb + $H + 1.8}]
-        } else {
+        } elseif {$side eq "bottom"} {
             R m4 [expr {$cx - 0.26}] [expr {$yb - 1.8}] [expr {$cx + 0.26}] [expr {$yb + 1.2}]
         }
         if {$c == 0} { set bx0 [expr {$cx - 0.26}] }
@@ -428,7 +430,7 @@ proc mim {w l x0 yb mirror {side bottom}} {
     set bx1 [expr {$cx + 0.26}]
     if {$side eq "top"} {
         R m4 $bx0 [expr {$yb + $H + 0.4}] $bx1 [expr {$yb + $H + 1.8}]
-    } else {
+    } elseif {$side eq "bottom"} {
         R m4 $bx0 [expr {$yb - 1.8}] $bx1 [expr {$yb - 0.4}]
     }
     return [list $x0 [expr {$x0 + $W}] $bx0 $bx1]
@@ -527,20 +529,25 @@ set y [load_row XRL2 {csp csn} cmcs [expr {$y + $gap}] {c rl}]
 set y [load_row XRL1 {cgp cgn} vdd [expr {$y + $gap}] {c rl}]
 set y [pair_row XM2 nfet_01v8 {p {D cgp S inp G g2p} n {D cgn S inn G g2n}} [expr {$y + $gap}]]
 
-# MIM row: C5, C2, C4, C1 outward from the axis on each side, bottom edges at ymim.
+# MIM row: C5, CX, C2, C4, C1 outward from the axis on each side, bottom edges at ymim.
 # The bottom plate (m3) is the driving side in every pair, where its larger parasitic
 # capacitance hurts least: the pins for C1 and C4, the CS output csp/csn for C2 (rather than the
 # M2 gate) and the CG drain cgp/cgn for C5 (rather than the M5 gate). The top plates (m4) face
 # the gates, which then see only the small plate-to-plate fringe.
-set ymim [g [expr {$y + 12}]]
+# CX joins the own CG drain (top plate, beside C5) to the other half's CS output. The bottom
+# plate goes on the CS output because at about 90 ohm against 240 it takes the plate's parasitic
+# with less loss of bandwidth. CX is flipped against the other arrays so that its top plate
+# faces C5.
+set ymim [g [expr {$y + 13.5}]]
 set xo 10
-foreach c {XC5 XC2 XC4 XC1} {
+foreach c {XC5 XCX XC2 XC4 XC1} {
     lassign $size($c) w l
     set n [expr {int(ceil(max($w, $l) / 30.0))}]
     set W [expr {$n * ([g [expr {$w / $n}]] + 3.06) - 1.2}]
-    set side [expr {$c eq "XC5" ? "top" : "bottom"}]
-    set mimp($c) [mim $w $l [expr {-$xo - $W}] $ymim 0 $side]
-    set mimn($c) [mim $w $l $xo $ymim 1 $side]
+    set side [dict get {XC5 top XCX none XC2 bottom XC4 bottom XC1 bottom} $c]
+    set flip [expr {$c eq "XCX"}]
+    set mimp($c) [mim $w $l [expr {-$xo - $W}] $ymim $flip $side]
+    set mimn($c) [mim $w $l $xo $ymim [expr {!$flip}] $side]
     set xo [expr {$xo + $W + 3}]
     set height($c) [expr {$n * ([g [expr {$l / $n}]] + 1.6)}]
 }
@@ -559,8 +566,9 @@ foreach s {-1 1} {
 # Under the MIM row: cgp rises straight to C5 (g5p leaves C5 upward); the others rise in channels near the axis
 # and turn outward on m3 jogs, one height each, to m4 stubs under the plates. A bottom plate is
 # reached through an m3 tongue hanging from it, a top plate through its bar.
-foreach s {-1 1} h {p n} {
+foreach s {-1 1} h {p n} o {n p} {
     upvar 0 mim$h m
+    upvar 0 mim$o other
     lassign $m(XC5) x0 x1 bx0 bx1
     set xt [expr {$s < 0 ? $x1 - 5 : $x0 + 5}]
     R m3 [expr {$xt - 0.75}] [expr {$ymim - 3.0}] [expr {$xt + 0.75}] [expr {$ymim + 1.0}]
@@ -569,8 +577,46 @@ foreach s {-1 1} h {p n} {
     # g5 rises from the inner end of the bar over C5
     set chan(g5$h) [expr {$s < 0 ? $bx1 - 0.5 : $bx0 + 0.5}]
     set ybar(g5$h) [expr {$ymim + $height(XC5) + 1.1}]
-    set j 0
-    foreach {net c cx plate} [list cs$h XC2 20.5 bottom g2$h XC2 33.5 top in$h XC4 36.5 bottom g4$h XC4 39.5 top g1$h XC1 42.5 top] {
+
+    # CX top plate to the CG drain: its m4 reaches across the gap to a lug of the C5 bottom plate
+    set edge [expr {$s < 0 ? $x0 : $x1}]
+    set yl [expr {$ymim + $height(XCX) / 2}]
+    R m3 $edge [expr {$yl - 1}] [expr {$edge + $s * 1.5}] [expr {$yl + 1}]
+    V 3 [expr {$edge + $s * 0.2}] [expr {$yl - 0.9}] [expr {$edge + $s * 1.4}] [expr {$yl + 0.9}]
+    R m4 [expr {$edge + $s * 0.15}] [expr {$yl - 0.9}] [expr {$edge + $s * 3.9}] [expr {$yl + 0.9}]
+
+    # CS output: one jog height out to the own C2 and across the axis, then up beside the other
+    # CS channel and under C5 into the other half's CX. csn steps up one height between the
+    # risers, so the two tracks run side by side only there and the rest is mirrored.
+    set jlow [expr {$ymim - 6.0}]
+    set jc [expr {$h eq "p" ? $jlow : $ymim - 4.5}]
+    lassign $m(XC2) x0 x1
+    set xa [expr {$s < 0 ? $x1 - 5 : $x0 + 5}]
+    lassign $other(XCX) x0 x1
+    set xe [expr {$s < 0 ? $x0 : $x1}]
+    set xin [expr {$xe - $s * 1.5}]
+    set xr [expr {-$s * 22.75}]
+    R m3 [expr {$xa - 0.75}] [expr {$ymim - 3.0}] [expr {$xa + 0.75}] [expr {$ymim + 1.0}]
+    V 3 [expr {$xa - 0.65}] [expr {$ymim - 2.94}] [expr {$xa + 0.65}] [expr {$ymim - 2.26}]
+    R m4 [expr {$xa - 0.75}] $jlow [expr {$xa + 0.75}] [expr {$ymim - 2.2}]
+    V 3 [expr {$xa - 0.65}] [expr {$jlow + 0.06}] [expr {$xa + 0.65}] [expr {$jlow + 0.74}]
+    if {$h eq "p"} {
+        track cs$h $xa $xr $jlow [expr {$jlow + 0.8}]
+    } else {
+        set xs [expr {$s * 24.6}]
+        R m3 $xa $jlow $xs [expr {$jlow + 0.8}]
+        R m3 [expr {$xs - 0.4}] $jlow [expr {$xs + 0.4}] [expr {$jc + 0.8}]
+        track cs$h $xs $xr $jc [expr {$jc + 0.8}]
+    }
+    R m4 [expr {$xr - 0.75}] $jc [expr {$xr + 0.75}] [expr {$ymim - 1.8}]
+    V 3 [expr {$xr - 0.65}] [expr {$jc + 0.06}] [expr {$xr + 0.65}] [expr {$jc + 0.74}]
+    V 3 [expr {$xr - 0.65}] [expr {$ymim - 2.54}] [expr {$xr + 0.65}] [expr {$ymim - 1.86}]
+    R m3 $xr [expr {$ymim - 2.6}] $xin [expr {$ymim - 1.8}]
+    R m3 $xe [expr {$ymim - 2.6}] $xin [expr {$ymim + 1.0}]
+    set chan(cs$h) [expr {$s * 20.5}]
+
+    set j 2
+    foreach {net c cx plate} [list g2$h XC2 33.5 top in$h XC4 36.5 bottom g4$h XC4 39.5 top g1$h XC1 42.5 top] {
         lassign $m($c) x0 x1 bx0 bx1
         set cx [expr {$s * $cx}]
         set chan($net) $cx
@@ -604,7 +650,9 @@ foreach s {-1 1} h {p n} {
     channel en [expr {$s * 45.5}] 1.5
     channel cg$h $chan(cg$h) 1.5
     channel g5$h $chan(g5$h) 1.5 c $ybar(g5$h)
-    foreach net [list cs$h g2$h in$h g4$h g1$h] { channel $net $chan($net) 1.5 }
+    # both CS channels end at the upper crossing, so that each crosses the other half's track
+    channel cs$h $chan(cs$h) 1.5 c [expr {$ymim - 3.7}]
+    foreach net [list g2$h in$h g4$h g1$h] { channel $net $chan($net) 1.5 }
     # beside the decoupling rows
     channel vss [expr {$s * ($x_side + 1)}] 2 side
     channel cmcs [expr {$s * ($x_side + 4)}] 1.5 {side rl}

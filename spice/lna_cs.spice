@@ -29,11 +29,11 @@ XRB1N vb_cs g1n vss sky130_fd_pr__res_high_po w=0.35 l=160
 XRB4P vb4 g4p vss sky130_fd_pr__res_high_po w=0.35 l=160
 XRB4N vb4 g4n vss sky130_fd_pr__res_high_po w=0.35 l=160
 
-* RL2, two 210 ohm units per side, A about 7.7 at tt
-XRL2P1 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.4
-XRL2P2 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.4
-XRL2N1 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.4
-XRL2N2 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=2.4
+* RL2, two 185 ohm units per side, A about 7 at tt
+XRL2P1 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=1.95
+XRL2P2 csp cmcs vss sky130_fd_pr__res_high_po w=5.73 l=1.95
+XRL2N1 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=1.95
+XRL2N2 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=1.95
 
 * RL2 centre to vss, about 60 pF so the CS pair sees RL2 in common mode too.
 * It returns to vss, not vdd, so that M4's current from supply ripple is drawn
