@@ -1,4 +1,4 @@
-pigwide kick: ringing after supply and input kicks through two feeds, and the supply admittance
+pigwide kick: ringing after supply and input kicks, and the supply admittance
 .include ../spice/lna.spice
 .include fixture.inc
 
@@ -17,22 +17,18 @@ ikick_input 0 inp dc 0 pulse(0 1m 20n 10p 10p 100p)
 .control
 set num_threads=1
 set filetype=binary
-save v(outp) v(outn) v(vdd_lna) i(vsupply)
+save v(outp) v(outn)
 
-tran 10p 1u 0 10p
+* 20 ps holds 20 points a period up to 2.5 GHz, and the extracted core makes a
+* finer step cost minutes a corner
+tran 20p 600n 0 20p
 write kick.raw v(outp) v(outn)
-
-* the same kicks through a 10 nH, 0.5 ohm feed, as a package or an LDO gives
-reset
-alter lfeed = 10n
-alter rfeed = 0.5
-tran 10p 1u 0 10p
-write kick_feed.raw v(outp) v(outn)
 
 * The feed is shorted for the admittance, so the source drives the pin. Dividing
 * by the pin voltage removes what is left of it. The reset comes first because
 * an op straight after the transient can end in ngspice's transient fallback.
 reset
+save i(vsupply) v(vdd_lna)
 alter lfeed = 1e-15
 alter rfeed = 1e-3
 ac dec 40 1meg 5g

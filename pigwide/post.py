@@ -203,13 +203,16 @@ def post_startup(folder, options, report):
     report.note(f"largest device voltage in {name} at {time[index] * 1e6:.4g} us")
 
 
+def ringing_mv(path):
+    plot = read_plot(path, ["time", "outp", "outn"])
+    time = plot.scale()
+    end = time[-1]
+    swings = {name: measure.peak_to_peak(time, plot.real(name), end - 100e-9, end) for name in ("outp", "outn")}
+    return max(swings.values()) * 1e3
+
+
 def post_kick(folder, options, report):
-    for figure, raw in (("ring_mv", "kick.raw"), ("ring_feed_mv", "kick_feed.raw")):
-        plot = read_plot(folder / raw, ["time", "outp", "outn"])
-        time = plot.scale()
-        end = time[-1]
-        swings = {name: measure.peak_to_peak(time, plot.real(name), end - 100e-9, end) for name in ("outp", "outn")}
-        report.figure(figure, max(swings.values()) * 1e3)
+    report.figure("ring_mv", ringing_mv(folder / "kick.raw"))
 
     admittance = read_plot(folder / "kick_ac.raw", ["frequency", "ysupply"])
     lowest, lowest_freq = measure.lowest_in_band(
@@ -217,6 +220,10 @@ def post_kick(folder, options, report):
     )
     report.figure("yre_min_ms", lowest * 1e3)
     report.note(f"lowest supply conductance at {lowest_freq / 1e6:.4g} MHz")
+
+
+def post_kick_feed(folder, options, report):
+    report.figure("ring_feed_mv", ringing_mv(folder / "kick_feed.raw"))
 
 
 def post_mismatch(folder, options, report):
@@ -258,6 +265,7 @@ BENCHES = {
     "function": post_function,
     "startup": post_startup,
     "kick": post_kick,
+    "kick_feed": post_kick_feed,
     "mismatch": post_mismatch,
     "loops": post_loops,
 }
@@ -289,7 +297,7 @@ def parser():
 
     top = argparse.ArgumentParser(prog="python3 -m pigwide.post", description="Print a bench's figures as 'name = number'.")
     benches = top.add_subparsers(dest="bench", required=True)
-    for name in ("ac", "sparam", "kick", "mismatch"):
+    for name in ("ac", "sparam", "kick", "kick_feed", "mismatch"):
         benches.add_parser(name, parents=[common])
 
     loops = benches.add_parser("loops", parents=[common])

@@ -30,11 +30,10 @@ XRON3 outn cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
 
 * Rout centre to vdd, about 60 pF. Returned to vdd so that only M5's current
 * reaches the supply pin at RF, as the CS centre returns to vss.
-XDC1 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC2 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC3 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC4 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC5 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC6 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XDC7 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+* L = 2 with 40 um fingers gives 88 gate stripes a node, which keeps the
+* extracted core quick in transient. Channel and poly resistance stay a few ohm.
+XDC1 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=880 L=2 nf=22 ad=127.6 as=139.2 pd=886.4 ps=967
+XDC2 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=880 L=2 nf=22 ad=127.6 as=139.2 pd=886.4 ps=967
+XDC3 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=880 L=2 nf=22 ad=127.6 as=139.2 pd=886.4 ps=967
+XDC4 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=880 L=2 nf=22 ad=127.6 as=139.2 pd=886.4 ps=967
 .ends lna_out

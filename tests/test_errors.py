@@ -10,6 +10,7 @@ BENCH_ARGUMENTS = {
     "function": [],
     "startup": ["--events", "0,1e-6", "--off", "2e-6,3e-6"],
     "kick": [],
+    "kick_feed": [],
     "mismatch": [],
     "loops": [],
 }
@@ -21,6 +22,7 @@ RAW_NAMES = {
     "function": "function.raw",
     "startup": "startup.raw",
     "kick": "kick.raw",
+    "kick_feed": "kick_feed.raw",
     "mismatch": "mismatch.raw",
     "loops": "loops_m4.raw",
 }
@@ -118,8 +120,7 @@ def test_missing_options(tmp_path, arguments):
     assert figures(result.stdout) == {}
 
 
-@pytest.mark.parametrize("missing", ["kick_feed.raw", "kick_ac.raw"])
-def test_kick_without_one_of_its_runs(tmp_path, missing):
+def test_kick_without_its_admittance_run(tmp_path):
     run_ngspice("kick_ring.sp", tmp_path)
-    (tmp_path / missing).unlink()
-    assert_fails_cleanly(run_post("kick", "--dir", tmp_path), missing, "not found")
+    (tmp_path / "kick_ac.raw").unlink()
+    assert_fails_cleanly(run_post("kick", "--dir", tmp_path), "kick_ac.raw", "not found")

@@ -147,11 +147,18 @@ def test_kick_bench_on_known_rings(tmp_path):
     run_ngspice("kick_ring.sp", tmp_path)
     found, _ = post_figures("kick", "--dir", tmp_path)
 
-    # outn keeps 1 mV peak-to-peak, then 4 mV, and outp has decayed by exp(-9) at 900 ns.
+    # outn keeps 1 mV peak-to-peak, and outp has decayed by exp(-9) at 900 ns.
     assert found["ring_mv"] == pytest.approx(1.0, rel=2e-3)
-    assert found["ring_feed_mv"] == pytest.approx(4.0, rel=2e-3)
+    assert "ring_feed_mv" not in found
     branch = (2 * np.pi * 1e6 * 10e-12) ** 2 * 200
     assert found["yre_min_ms"] == pytest.approx(-1.0 + branch * 1e3, rel=1e-6)
+
+
+def test_kick_feed_bench_on_its_own_run(tmp_path):
+    run_ngspice("kick_ring.sp", tmp_path)
+    found, _ = post_figures("kick_feed", "--dir", tmp_path)
+    # the second run keeps 2 mV of amplitude on outn
+    assert found == {"ring_feed_mv": pytest.approx(4.0, rel=2e-3)}
 
 
 def test_mismatch_bench_on_known_conversion(tmp_path):
