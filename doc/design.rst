@@ -46,11 +46,19 @@ from that drain and M6 from the opposite half's csn, so both push the same
 signal into outp. The channel noise of M2 reaches cgp and csp with the same
 size and sign and cancels in the output when RL1 = A Rs.
 
+Each CG drain is also tied to the opposite CS output by a 0.8 pF MIM (CX).
+Both nodes carry the same signal, so CX carries little current in band. The
+CS output is the faster node (about 90 ohm against RL1's 240 ohm), and above
+about 1 GHz cgp follows csn through CX. The CG path then keeps up with the CS
+path. Together with RL2 lowered from 210 to 185 ohm a unit, CX raised f_high
+at slow_hot from 1.24 to 1.35 GHz and cut NF at 1 GHz from 4.43 to 4.28 dB
+(ac and noise benches, extracted core).
+
 The design point at tt is gm1 = 56 mS and gm4 = 63 mS (6.2 mA a side),
-RL2 = 104 ohm, A = 7.7, gm2 = 3.9 mS at 0.36 mA, RL1 = 240 ohm,
-gm5 = 25 mS and gm6 = 20 mS at 3.1 mA, and Rout = 40 ohm. The differential
-gain is 20.5 dB and the supply current 19.7 mA (op and ac benches, tt,
-schematic).
+RL2 = 92 ohm, A = 6.9, gm2 = 3.9 mS at 0.36 mA, RL1 = 240 ohm,
+gm5 = 24 mS and gm6 = 20 mS at 3.1 mA, and Rout = 40 ohm. The supply current
+is 19.6 mA (op bench, tt, schematic) and the differential gain 19.2 dB (ac
+bench, tt, extracted core).
 
 Sizing
 ------
@@ -62,25 +70,30 @@ ratio at 40 MHz). Two facts of the kit shaped the design:
 
 - nfet_01v8 has a thermal noise factor of 1.3 to 2 and, at L = 0.15 um, drain
   flicker noise three to five times its thermal noise at 40 MHz. M1 is
-  therefore at L = 0.5 um (flicker 0.7 times thermal) and M5 at 0.3 um, and
-  the PMOS M4 carries the larger share of the CS transconductance.
+  therefore at L = 0.5 um (flicker 0.7 times thermal), and the PMOS M4 carries
+  the larger share of the CS transconductance. M5 is at L = 0.25 um, which
+  trades some flicker noise at 40 MHz, where NF has room, for less load on
+  cgp.
 - pfet_01v8 at L = 0.15 um has gm ro of only about 8, so M4's output
   resistance shunts RL2. The constant-gm bias raises the CS current by about
   40% at fast_hot, where that resistance fell to about 80 ohm and A to 4.0,
   against 5.8 at slow_cold. M4 is therefore at L = 0.18 um, and A now spans
-  6.4 (fast_hot) to 8.2 (slow_cold).
+  5.8 (fast_hot) to 7.2 (slow_cold) on the extracted core.
 
 Because the bias holds gm rather than current, the hot corners set the noise
 figure. The device noise rises with temperature while gm does not, so the
-worst NF is at slow_hot (1 GHz) and fast_hot (1 GHz), about 0.7 dB above tt.
-M1 is 600 um wide at L = 0.5 um for a gm/ID of about 9, and RL1 and RL2 were
-raised until f_high at slow_hot came down to about 1.38 GHz, which keeps 15%
-for extraction. RL1 is 240 ohm, a little under A Rs (290 ohm at tt), because
-the cgp pole is the slowest in the LNA and the M2 term is small either way.
+worst NF is at slow_hot and fast_hot, at 1 GHz, about 0.8 dB above tt. M1 is
+600 um wide at L = 0.5 um for a gm/ID of about 9. RL1 is 240 ohm, under A Rs
+(260 ohm at tt), because the cgp pole is the slowest in the LNA and the M2
+term is small either way. M6 mirrors M4 by width at a shorter length than M4,
+because its gate load sits on csn. Its current is therefore checked at every
+corner (1.6 to 4.2 mA, op bench).
 
 Each coupling capacitor is about five times the gate load it drives, Miller
 included (C1 = 11 pF, C4 = 15 pF, C5 = 2 pF, C2 = 0.5 pF), with the bottom plate
-on the driving side. The gate bias resistors are res_high_po of 150 kohm (RB1,
+on the driving side. A parasitic on the gate side would cost as much, because
+the large capacitor reflects it onto the driving node almost one to one, and it
+would also lower the coupling ratio. The gate bias resistors are res_high_po of 150 kohm (RB1,
 RB2, RB4) and 500 kohm (RB5).
 
 Common mode and bias
@@ -131,3 +144,28 @@ than the M4 loop can follow and csp never falls far below its working level.
 The largest gate voltage of M1, M2 and M5 during start-up and power-down is
 the supply itself (1.98 V at fast_cold), and the supply current settles within
 38 us at every corner (startup bench, schematic).
+
+Layout
+------
+
+The core (lna_cg, lna_cs and lna_out, both halves) is one cell, lna_core, drawn
+by ``layout/lna_core.tcl`` with the kit's Magic device generators. ``make
+layout`` writes ``build/gds/lna_core.gds``, and ``make layout-plot`` draws
+``doc/layout_core.png``. The device sizes sit in one table at the top of the
+script, named as the netlist's instances, so that a size change is one edit
+there and one in ``spice/``.
+
+The P half is on the left and the N half on the right, mirror images about
+x = 0. Every matched pair is one row of units centred on the axis, common
+centroid (P N N P) where the finger count splits evenly and interdigitated
+otherwise, with a shorted dummy at each end and a tie ring around the row. The
+MIM capacitors form a row at the top with their bottom plates on the driving
+side. M5 and RB5 sit just above C5, so that cgp and the M5 gates stay short,
+and the centre decouplings sit beside the rows of pairs. Ports are labelled on
+metal in the cell.
+
+The whole LNA is judged with this core extracted (capacitance only) and the
+bias block still a schematic. ``signoff/lna_core.toml`` holds the core's own
+DRC, LVS and extraction and the core_gain row.
+
+.. image:: layout_core.png

@@ -152,3 +152,36 @@ of the supply admittance to zero or above:
   from -0.38 S to -0.34 S.
 
 The row stays open in ``signoff/pending`` with its figure.
+
+f_high below the limit after extraction
+---------------------------------------
+
+The first extraction of the drawn core gave f_high = 1.16 GHz at slow_hot
+against the 1.2 GHz limit, with NF 4.45 dB at 1 GHz and 0.89 dB of gain
+droop from 35 MHz to 500 MHz (ac and noise benches on the extracted core).
+The schematic had 1.38 GHz. Lumped capacitors added to the schematic showed
+that the CS outputs (csp, csn, about 250 fF of wiring each, mostly inside M4)
+and the CG drains with the M5 gates behind C5 (about 100 fF) cost about 8%
+each. Three steps, each run on the extracted core at slow_hot:
+
+- M5 at L = 0.25 um and 108 um wide instead of 0.3 um and 130 um, which lowers
+  the load that C5 reflects onto cgp: 1.21 GHz, NF 4.44 dB.
+- M5 and RB5 moved beside C5 in the layout, and shorter signal tracks:
+  1.24 GHz, NF 4.43 dB.
+- A 0.8 pF MIM from each CG drain to the opposite CS output, which carries the
+  same signal from a lower impedance, with RL2 lowered to 185 ohm a unit:
+  1.35 GHz, NF 4.28 dB.
+
+Lowering RL1 to 210 ohm was tried too. It gave 1.26 GHz but NF 4.51 dB, and
+was not kept.
+
+Transient benches of an hour on the extracted core
+--------------------------------------------------
+
+On the extracted core the kick bench took 26 minutes a corner and the IIP3
+bench 19 minutes, with the machine loaded by the other corners. Magic extracts
+every gate stripe as a device, and the 60 pF centre decouplings alone were
+700 devices of 20 um by 1 um. They are now 4 instances of 880 um at L = 2 um
+a node with 40 um stripes, 176 devices in all for the same capacitance, and
+the kick bench runs two shorter transients (600 ns at a 20 ps step) in two
+benches. The slowest bench (IIP3) now takes 9 minutes at tt.

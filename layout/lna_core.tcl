@@ -29,8 +29,8 @@ set size(XM5)  {108  0.25 12 1}
 set size(XM6)  {216  0.15 12 1}
 set size(XMEN) {4    0.15 1  1}
 # MOS decoupling, both halves together: XDC1..4 of lna_cs (NMOS) and of lna_out (PMOS)
-set size(XDCN) {880  2    22 4}
-set size(XDCP) {880  2    22 4}
+set size(XDCN) {576  3    24 4}
+set size(XDCP) {576  3    24 4}
 # res_high_po: w l, and the number of parallel units in one half
 set size(XRL1) {5.73 3.0   1}
 set size(XRL2) {5.73 1.95  2}

@@ -30,10 +30,11 @@ XRON3 outn cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
 
 * Rout centre to vdd, about 60 pF. Returned to vdd so that only M5's current
 * reaches the supply pin at RF, as the CS centre returns to vss.
-* L = 2 with 40 um fingers gives 88 gate stripes a node, which keeps the
-* extracted core quick in transient. Channel and poly resistance stay a few ohm.
-XDC1 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=880 L=2 nf=22 ad=127.6 as=139.2 pd=886.4 ps=967
-XDC2 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=880 L=2 nf=22 ad=127.6 as=139.2 pd=886.4 ps=967
-XDC3 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=880 L=2 nf=22 ad=127.6 as=139.2 pd=886.4 ps=967
-XDC4 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=880 L=2 nf=22 ad=127.6 as=139.2 pd=886.4 ps=967
+* L = 3 with 24 um fingers gives 96 gate stripes a node, which keeps the
+* extracted core quick in transient. Channel and poly resistance stay a few ohm,
+* and no diffusion lies more than 15 um from the ring.
+XDC1 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
+XDC2 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
+XDC3 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
+XDC4 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
 .ends lna_out
