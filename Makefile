@@ -46,8 +46,8 @@ signoff: setup layout
 
 # doc/curves_tt.png, committed with this generator
 plots: setup layout
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml ac --corner tt
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml noise --corner tt
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml ac --corner tt --samples 0
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml noise --corner tt --samples 0
 	$(PYTHON) scripts/plot_curves.py
 
 # short benches at the crossings of the specification's ranges, outside CI

@@ -145,6 +145,121 @@ The largest gate voltage of M1, M2 and M5 during start-up and power-down is
 the supply itself (1.98 V at fast_cold), and the supply current settles within
 38 us at every corner (startup bench, schematic).
 
+Crossings
+---------
+
+The short benches (ac, noise, sparam, kick and kick_feed) were run once at each
+crossing of the specification's ranges that the corners leave out, by ``make
+crossings`` on the extracted core of the design described here. Every row is
+met at every crossing except the supply conductance, which is open at every
+corner too. NF is highest at the hot crossings (4.18 dB at fs, 1.62 V and
+85 C), and f_high lowest with fast devices and high resistors at 85 C
+(1.53 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, vdd, temp, res and cap
+     - Gain (dB)
+     - f_high (GHz)
+     - Peaking (dB)
+     - NF max (dB)
+     - S11 max (dB)
+     - K min
+     - Ringing, 1 and 10 nH (mV)
+     - Supply conductance (mS)
+   * - sf_1v62_hot
+     - sf, 1.62 V, 85 C, typical
+     - 17.94
+     - 1.582
+     - 0.5476
+     - 4.133
+     - -9.946
+     - 126.8
+     - 0.00843, 0.01115
+     - -299.4, missed
+   * - sf_1v98_cold
+     - sf, 1.98 V, -40 C, typical
+     - 20.56
+     - 1.62
+     - 0.5501
+     - 2.723
+     - -12.09
+     - 100.8
+     - 0.007648, 0.0064
+     - -454.8, missed
+   * - fs_1v62_hot
+     - fs, 1.62 V, 85 C, typical
+     - 17.9
+     - 1.569
+     - 0.568
+     - 4.178
+     - -10.13
+     - 127.8
+     - 0.008283, 0.01154
+     - -297.4, missed
+   * - fs_1v98_cold
+     - fs, 1.98 V, -40 C, typical
+     - 20.63
+     - 1.592
+     - 0.5789
+     - 2.758
+     - -12.39
+     - 101.2
+     - 0.007055, 0.00617
+     - -460.4, missed
+   * - ff_1v98_hot
+     - ff, 1.98 V, 85 C, low
+     - 17.84
+     - 1.975
+     - 0.3888
+     - 3.919
+     - -10.91
+     - 187.2
+     - 0.001312, 0.003642
+     - -252.4, missed
+   * - ss_rc_low_cold
+     - ss, 1.62 V, -40 C, low
+     - 17.17
+     - 1.751
+     - 0.3907
+     - 2.969
+     - -11.44
+     - 131.7
+     - 0.006166, 0.02256
+     - -402.8, missed
+   * - ss_rc_low_hot
+     - ss, 1.62 V, 85 C, low
+     - 16.77
+     - 1.687
+     - 0.4274
+     - 4.045
+     - -10.87
+     - 139
+     - 0.001204, 0.004605
+     - -317.6, missed
+   * - ff_rc_high_cold
+     - ff, 1.98 V, -40 C, high
+     - 21.07
+     - 1.581
+     - 0.7273
+     - 2.828
+     - -10.74
+     - 115.9
+     - 0.01058, 0.01768
+     - -378.2, missed
+   * - ff_rc_high_hot
+     - ff, 1.98 V, 85 C, high
+     - 20.03
+     - 1.526
+     - 0.7775
+     - 4.121
+     - -10.15
+     - 130.5
+     - 0.008137, 0.01694
+     - -302.3, missed
+
 Layout
 ------
 

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["ac", "noise", "sparam", "kick"]
+BENCHES = ["ac", "noise", "sparam", "kick", "kick_feed"]
 COLUMNS = [
     ("gain", "gain (dB)"),
     ("f_high", "f_high (GHz)"),
@@ -20,6 +20,8 @@ COLUMNS = [
     ("s11", "S11 max (dB)"),
     ("k", "K min"),
     ("ringing", "ring_mv (mV)"),
+    ("ringing_feed", "ring_feed_mv (mV)"),
+    ("supply_conductance", "supply conductance (mS)"),
 ]
 
 ROW_LINE = re.compile(
@@ -95,7 +97,9 @@ def judge_crossing(rows, returncode, stdout, corner, log):
     """Cells of one table row, the misses, and the errors that keep it from counting."""
     found, unmeasured = verdicts(stdout, corner)
     errors = []
-    if returncode != 0:
+    # signoff sim exits with 1 when a row is missed, which the table shows
+    explained = returncode == 1 and any(verdict[0] == "missed" for verdict in found.values())
+    if returncode != 0 and not explained:
         shown = log.relative_to(ROOT) if log.is_relative_to(ROOT) else log
         errors.append(f"signoff sim exited with {returncode}, see {shown}")
     for name in rows:
@@ -145,7 +149,7 @@ def table_text(command, state, lines):
         "Crossings",
         "=========",
         "",
-        f"Made by ``{command}`` on the schematic of {state}.",
+        f"Made by ``{command}`` on {state}, with lna_core extracted from ``make layout``.",
         f"Each crossing ran the {', '.join(BENCHES[:-1])} and {BENCHES[-1]} benches once without mismatch samples.",
         "Each figure is signoff's value for the row named in its column, and a missed one is in bold.",
         "",

@@ -46,7 +46,7 @@ def main():
     noise_axis.set_xlabel("frequency (Hz)")
     noise_axis.grid(True, which="both", alpha=0.3)
 
-    figure.suptitle("pigwide at tt, schematic (ac and noise benches)")
+    figure.suptitle("pigwide at tt, core extracted (ac and noise benches)")
     figure.tight_layout()
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.out, dpi=80)
