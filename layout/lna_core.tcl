@@ -1,25 +1,7 @@
-# lna_core: the LNA core (lna_cg, lna_cs, lna_out, both halves), drawn with the kit's
-# Magic device generators and wired by hand.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
-#
-# writes build/gds/lna_core.gds. Run it from the project's root (make layout).
-#
-# Plan. The halves are mirror images about x = 0: the P half on the left, the N half on the
-# right. Each matched pair is one row of units centred on x = 0, common-centroid (P N N P; with
-# an odd finger count the units differ by one finger and the centroids by half a finger), with
-# shorted dummies at both ends and a substrate or n-well ring around the row. Load resistors are common-centroid for an even
-# count a half and interdigitated (P N P N) for an odd one; the gate resistors are nested
-# common-centroid chains. Layers: li and m1 inside devices, m2 bands over the source, drain and
-# gate strips of each unit, m3 tracks along each row (one per net), m4 channels between rows
-# (P nets at x < 0, N nets mirrored), MIM capacitors at the top (bottom plate m3, top plate m4).
-# From the top: M5 and RB5 over C5, MIM row (C5, CX, C2, C4, C1 outward from the axis), M2,
-# RL1, RL2, PMOS (M4, M6, MEN), Rout, NMOS (M3, M1), gate resistors; MOS decoupling beside the
-# PMOS and NMOS rows, reached by channels at the sides. Signal tracks end over their own units, and the channels of the high-impedance nets
-# (cgp, g5p, csp) sit close to the rows they join.
-# A size is changed in the table below alone; the rows, channels and MIM row follow it.
+# lna_core layout, both halves mirrored about x = 0 (make layout writes build/gds/lna_core.gds)
 
 # ---- device sizes, named as the netlist's instances (one half unless said) ----------------
+# the rows, channels and MIM row follow these, so a size change is made here alone
 # MOS: W L nf of one netlist instance, and the number of such instances in one half
 set size(XM2)  {27   0.3  3  1}
 set size(XM1)  {600  0.5  60 1}
