@@ -2,11 +2,12 @@ pigwide design
 ==============
 
 The LNA is four blocks, one hand-written subcircuit each in ``spice/``, joined
-in ``spice/lna.spice``. Each half of the core is a common-gate stage (M2) for
+in ``spice/lna.spice``, the first three as one drawn cell, lna_core
+(``spice/lna_core.spice``). Each half of the core is a common-gate stage (M2) for
 the match, a common-source stage (M1 under the cascode M3, with the PMOS M4
 reusing its current) for the gain, and an output stage (M5 and M6) that sums
-the two paths. The figures quoted here are from the ``op`` and ``ac`` benches
-at tt on the schematic.
+the two paths. Each figure quoted here names its bench, and whether it comes
+from the schematic or from the LNA with the core extracted.
 
 Ports
 -----
