@@ -181,7 +181,12 @@ Transient benches of an hour on the extracted core
 On the extracted core the kick bench took 26 minutes a corner and the IIP3
 bench 19 minutes, with the machine loaded by the other corners. Magic extracts
 every gate stripe as a device, and the 60 pF centre decouplings alone were
-700 devices of 20 um by 1 um. They are now 4 instances of 880 um at L = 2 um
-a node with 40 um stripes, 176 devices in all for the same capacitance, and
+700 devices of 20 um by 1 um. They are now 4 instances of 576 um at L = 3 um
+a node with 24 um stripes, 192 devices in all for the same capacitance, and
 the kick bench runs two shorter transients (600 ns at a 20 ps step) in two
 benches. The slowest bench (IIP3) now takes 9 minutes at tt.
+
+A first try with 40 um stripes at L = 2 um failed Magic's latch-up rules
+(LU.2 and LU.3, 48 places each), because the middle of a 40 um stripe lies
+more than 15 um from the tie ring. The 24 um stripes keep every diffusion
+within it (sign-off run of ``signoff/lna_core.toml``).

@@ -17,6 +17,7 @@ XC2N g2n csn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * gate bias, its noise cancels with the M2 channel noise
 XRB2P vb_cg g2p vss sky130_fd_pr__res_high_po w=0.35 l=160
 XRB2N vb_cg g2n vss sky130_fd_pr__res_high_po w=0.35 l=160
+
 * CG drain to the opposite CS output, which carries the same signal. The CS
 * output is the faster node, so at high frequency cgp follows it and the CG path
 * keeps up with the CS path, which helps f_high and the cancellation at 1 GHz.

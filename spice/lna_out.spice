@@ -12,7 +12,7 @@ XM5N outn g5n vss vss sky130_fd_pr__nfet_01v8 W=108 L=0.25 nf=12 ad=15.66 as=18.
 XM6P outp csn vdd vdd sky130_fd_pr__pfet_01v8 W=216 L=0.15 nf=12 ad=31.32 as=36.54 pd=219.5 ps=256.1
 XM6N outn csp vdd vdd sky130_fd_pr__pfet_01v8 W=216 L=0.15 nf=12 ad=31.32 as=36.54 pd=219.5 ps=256.1
 
-* coupling, 5x the M5 gate load
+* coupling, about 10x the M5 gate load
 XC5P g5p cgp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XC5N g5n cgn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
@@ -30,9 +30,7 @@ XRON3 outn cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
 
 * Rout centre to vdd, about 60 pF. Returned to vdd so that only M5's current
 * reaches the supply pin at RF, as the CS centre returns to vss.
-* L = 3 with 24 um fingers gives 96 gate stripes a node, which keeps the
-* extracted core quick in transient. Channel and poly resistance stay a few ohm,
-* and no diffusion lies more than 15 um from the ring.
+* Stripes as in lna_cs.
 XDC1 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
 XDC2 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
 XDC3 vdd cmout vdd vdd sky130_fd_pr__pfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
