@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: all setup tables sim op function test signoff plots crossings layout layout-plot clean
+.PHONY: all setup tables sim op function test signoff plots datasheet crossings layout layout-plot clean
 
 all: tables layout test signoff
 
@@ -44,24 +44,49 @@ signoff: setup layout
 	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || status=1; \
 	done; exit $$status
 
-# doc/curves_tt.png, committed with this generator
+# doc/curves_tt.png, doc/gain_nf_corners.png, doc/s11_corners.png, doc/model_balance.png and
+# doc/model_boost.png, committed with this generator. A missed row also ends signoff sim with 1,
+# so the plot scripts judge each run by its own files.
+PLOT_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
 plots: setup layout
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml ac --corner tt --samples 0
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml noise --corner tt --samples 0
-	$(PYTHON) scripts/plot_curves.py
+	mkdir -p build/plots
+	for corner in $(PLOT_CORNERS); do \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml ac noise sparam --corner $$corner \
+	    --samples 0 -j 2 --out build/plots/$$corner 2>&1 | tee build/plots/$$corner.log; \
+	done
+	$(PYTHON) scripts/plot_curves.py --runs build/plots
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml model --corner tt \
+	  --samples 0 --out build/plots/model 2>&1 | tee build/plots/model.log
+	$(PYTHON) scripts/plot_model.py
+
+# doc/datasheet_rows.rst from the last make signoff, committed with this generator
+datasheet: setup
+	$(PYTHON) scripts/datasheet.py
 
 # short benches at the crossings of the specification's ranges, outside CI
 crossings: setup layout
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) scripts/crossings.py
 
-# build/gds/lna_core.gds, drawn by the kit's generators; a failed script leaves no GDS
+# doc/linearity.rst, IIP3 and P1dB over corners and tones, outside CI
+.PHONY: sweeps
+sweeps: setup layout
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) scripts/sweeps.py
+
+# build/gds: the core and the bias block drawn by the kit's generators, then the top cell from
+# both; a failed script leaves no GDS
 layout:
-	rm -f build/gds/lna_core.gds
+	rm -f build/gds/lna_core.gds build/gds/lna_bias.gds build/gds/lna.gds
+	mkdir -p build/gds
 	$(MAGIC) layout/lna_core.tcl </dev/null
 	test -s build/gds/lna_core.gds
+	$(MAGIC) layout/lna_bias.tcl </dev/null
+	test -s build/gds/lna_bias.gds
+	$(MAGIC) layout/lna.tcl </dev/null
+	test -s build/gds/lna.gds
 
-# doc/layout_core.png, committed with this generator
+# doc/layout_lna.png and doc/layout_core.png, committed with this generator
 layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/lna.gds doc/layout_lna.png 900
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/lna_core.gds doc/layout_core.png 900
 
 clean:

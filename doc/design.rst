@@ -261,13 +261,64 @@ corner too. NF is highest at the hot crossings (4.18 dB at fs, 1.62 V and
      - 0.008137, 0.01694
      - -302.3, missed
 
+Model
+-----
+
+``pigwide/model.py`` is the LNA as the equations above, solved for the
+differential half circuit (half p, with csn = -csp and cgn = -cgp). The pin,
+cgp and csp follow from Kirchhoff's current law at each node, with M2's drain
+current gm2 (k2 csp - vin) - gmb2 vin + gds2 (cgp - vin) and CX carrying
+jw CX (cgp + csp) out of both nodes. outp follows from gm6 csp - gm5 k5 cgp into
+the output node. Each noise source is a current into one of these nodes (M2's
+channel between cgp and the pin, M1 through the cascode, M4, RL2 and the RB1
+and RB4 gate noise into csp, RL1 into cgp, and M5, M6, Rout and the mixer's
+resistor into outp), and its term of the noise factor is its share of the
+differential output noise against the source's own. The balun's loss is its
+winding resistance over 75 ohm.
+
+Two effects had to be written in before the model agreed with the simulator.
+CX couples cgp to the opposite CS output, and a noise current at cgp does not
+move csn the way the signal does, so CX is its own element rather than part of
+the node admittances. The M1 and M4 gates also follow csp through their
+gate-drain capacitance (about 1.2% and 0.7% of their gate capacitance), which
+is a negative feedback of about 1.1 mS on csp. Without it the terms of M1, M4
+and RL2 came out 12 to 20% high and the NF 0.2 dB high at tt.
+
+The parameters come from the model bench (``python3 -m pigwide.model_bench``),
+which simulates the same netlist as the other benches, with the core extracted.
+It finds each device and resistor by the nets at its terminals, since extraction
+renames them. An operating point of the whole LNA in the benches' fixture gives
+gm, gds and the capacitances of every finger. Two AC points (1 MHz and 500 MHz)
+give the coupling dividers, their corners, and the admittances of the pin, cgp,
+csp and outp, as the current that the devices drive into each node over its
+voltage. One replica of each device at its own bias, with its drain held, gives
+its drain noise current from 20 MHz to 2 GHz, which is fitted as thermal noise
+plus flicker noise falling as f to a fitted power. Replicas of the loads, the gate
+resistors and the MIM capacitors give their values at the corner. The bench then
+runs ``.noise`` at 500 MHz and prints nf_error_db against the model. The
+cancellation_balance row holds RL1/(A Rs) between 0.8 and 1.25, and a fault with
+RL1 at the RL2 unit's length (about 180 ohm) brings it to 0.66 to 0.80.
+
+With RL1 moved from 0.68 to 1.33 times A Rs (unit lengths from 1.8 to 4.8 um)
+on the extracted netlist at tt, the model's NF at 500 MHz is within 0.015 dB of
+``.noise`` at every point (``make plots``). The NF falls as RL1 rises, from
+3.10 to 2.79 dB, because RL1's own noise falls and the CG path gains, while M2's
+term stays under 0.03. At 500 MHz the CG path lags the CS path, so the
+cancellation is only partial in any case (the residual is 0.8), and the
+boosted M2 is too small for that to matter. RL1 is held under A Rs for the
+bandwidth instead.
+
+The model's unboosted LNA of the same supply current needs gm2 = 1/Rs, which at
+M2's gm/ID takes 2.5 mA a side instead of 0.36 mA, and leaves the CS pair 35%
+less current. Its NF at 500 MHz is 4.2 dB against 2.9 dB for the boosted LNA.
+
 Layout
 ------
 
 The core (lna_cg, lna_cs and lna_out, both halves) is one cell, lna_core, drawn
 by ``layout/lna_core.tcl`` with the kit's Magic device generators. ``make
-layout`` writes ``build/gds/lna_core.gds``, and ``make layout-plot`` draws
-``doc/layout_core.png``. The device sizes sit in one table at the top of the
+layout`` writes ``build/gds/lna_core.gds`` with the other two cells, and
+``make layout-plot`` draws ``doc/layout_lna.png`` and ``doc/layout_core.png``. The device sizes sit in one table at the top of the
 script, named as the netlist's instances, so that a size change is one edit
 there and one in ``spice/``.
 
@@ -280,8 +331,29 @@ side. M5 and RB5 sit just above C5, so that cgp and the M5 gates stay short,
 and the centre decouplings sit beside the rows of pairs. Ports are labelled on
 metal in the cell.
 
-The whole LNA is judged with this core extracted (capacitance only) and the
-bias block still a schematic. ``signoff/lna_core.toml`` holds the core's own
-DRC, LVS and extraction and the core_gain row.
+lna_bias is drawn by ``layout/lna_bias.tcl`` in the same way. The constant-gm
+pair is one row (B B A B B, the K = 4 units around the unit device) with a
+dummy at each end inside its own tie ring. The PMOS mirror on pbias is one
+diffusion of 30 fingers of 10 um, in pairs sharing a drain and ordered
+symmetrically about the centre, so that every branch has the array's
+centroid, with a dummy finger at each end and an n-well ring. The NMOS
+replicas sit beside the mirror, and the damped decoupling fills the lower part
+of the cell. Its vdd and vss straps run along its left and right edges on met3,
+and the bias lines and en leave from the middle of its top edge.
 
-.. image:: layout_core.png
+The top cell lna (``layout/lna.tcl``) places the bias block 30 um below the
+core, centred on its axis. Each bias line leaves the core downwards on met4,
+turns on met3 at its own level in the gap and drops onto its pin on met4, so
+the lines cross without a via. The two self-bias loops (cmcs to vb4, cmout to
+vb5) close on met5 over the core, which the core leaves free, and so do the
+outputs and the vdd strap. The core's bottom met3 bar carries vss straight down
+to the bias block's vss strap.
+
+``signoff/lna_core.toml``, ``signoff/lna_bias.toml`` and
+``signoff/lna_top.toml`` hold each cell's DRC, LVS and extraction and one row
+each, and ``signoff/lna.toml`` judges every row of the specification on the
+whole LNA's extraction. The loops bench opens the self-bias loops between the
+blocks, so it runs on the core's and the bias block's own extractions, without
+the top cell's wiring.
+
+.. image:: layout_lna.png

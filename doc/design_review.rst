@@ -6,8 +6,8 @@ calculation only, and the first landed design was reviewed again by runs at
 crossings of the specification's ranges. These tables keep each finding with
 the run that covers it and its status. Figures are from one sign-off run of
 ``signoff/lna.toml`` over the five corners (tt, slow_hot, slow_cold,
-fast_cold and fast_hot), with lna_core drawn and extracted and lna_bias as
-its schematic, unless a row names another run.
+fast_cold and fast_hot), with the whole LNA drawn and extracted, unless a row
+names another run.
 
 First review
 ------------
@@ -85,10 +85,11 @@ First review
      - Gate resistor noise at 40 MHz exceeds its allowance.
      - minor
      - RB1 and RB4 are 150 kohm with 11 and 15 pF, RB5 500 kohm with 2 pF.
-     - noise bench NF at 40 MHz
-     - Met on the schematic run of the first design, where each gate
-       resistor added less than 1% of the output noise at 40 MHz (tt). Not
-       rerun per device since, as the extracted netlist renames devices.
+     - noise bench NF at 40 MHz, and the model bench's term of the gate
+       resistors
+     - Met. The model bench gives the gate resistors 0.013 of the noise
+       factor at 40 MHz (tt, extracted), against the 0.05 allowed, and the
+       model agrees with .noise within 0.11 dB at every corner.
    * - R8
      - Node capacitances about twice the plan's, poles lower.
      - minor

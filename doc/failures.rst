@@ -190,3 +190,44 @@ A first try with 40 um stripes at L = 2 um failed Magic's latch-up rules
 (LU.2 and LU.3, 48 places each), because the middle of a 40 um stripe lies
 more than 15 um from the tie ring. The 24 um stripes keep every diffusion
 within it (sign-off run of ``signoff/lna_core.toml``).
+
+Model NF 0.8 dB above the simulator
+-----------------------------------
+
+The first cut of the model read 3.71 dB at 500 MHz (tt) against 2.93 dB from
+``.noise``, with M1's term at 0.65 where the simulator's device shares gave
+0.35. Three causes, found one at a time against the simulator's noise
+contributions grouped by device (model bench, extracted core, tt):
+
+- The admittance of M1's drain node was taken from M3's source current without
+  M3's gds times csp, which is large because csp carries A times the pin. The
+  node came out as a negative conductance and the cascode passed 1.7 times
+  M1's noise. With that term the cascode passes 0.97 and NF read 3.15 dB.
+- CX had been folded into the admittances of cgp and csp, which holds for the
+  signal but not for a noise current at either node. CX is now its own element
+  between cgp and the opposite CS output, and RL1's and M2's terms came down
+  to the simulator's (3.13 dB).
+- The M1 and M4 gates follow csp through their gate-drain capacitance, a
+  negative feedback of about 1.1 mS on csp that the signal alone does not show.
+  With it the terms at csp agree and the error is 0.006 dB at tt and 0.11 dB or
+  less at every corner.
+
+Top cell: a sliver of met5
+--------------------------
+
+The first top cell failed DRC in Magic and KLayout at one place (met5.1, width
+under 1.6 um), where the m5 route from vb4 met the via onto cmcs 0.11 um short
+of the via's own m5 enclosure. The route now runs 0.4 um past the via
+(``signoff/lna_top.toml``).
+
+Bias block: three DRC rules in the first drawing
+------------------------------------------------
+
+The first drawing of lna_bias failed Magic's rules in three places: n-well
+spacing between two PMOS tie rings (nwell.2a), minimum met1 area on the small
+gate contacts at the bottom of some devices (m1.6), and the generator's
+0.5 um res_high_po, which P+poly.1a refuses. The rings and contacts were
+redrawn, and the decoupling's series resistors are now 0.52 um long, which
+raises the damping resistance by about 1%. A second try drew xrcasc as two
+stripes, whose extra contact heads raised vb_casc by 27 mV at tt, so it is one
+16 um stripe as in the schematic (``signoff/lna_bias.toml``).

@@ -410,6 +410,31 @@ def im3_slope(low_dbm, high_dbm, im3_low_db, im3_high_db):
     return (im3_high_db - im3_low_db) / (high_dbm - low_dbm)
 
 
+# Compression
+
+
+def compression_point(input_dbm, gain_db, drop_db=1.0):
+    """Input level at which the gain has first fallen drop_db below its value at the lowest level.
+
+    The levels may come in any order. Between levels the gain is interpolated
+    linearly in dB, so the lowest level must be well below compression.
+    """
+    levels = np.asarray(input_dbm, dtype=float)
+    gains = np.asarray(gain_db, dtype=float)
+    if levels.ndim != 1 or levels.shape != gains.shape:
+        raise MeasurementError("input levels and gains differ in shape")
+    if levels.size < 3:
+        raise MeasurementError(f"compression needs three input levels or more, got {levels.size}")
+    _finite(levels, "input levels")
+    _finite(gains, "gains")
+
+    order = np.argsort(levels)
+    levels, gains = levels[order], gains[order]
+    if np.any(np.diff(levels) == 0):
+        raise MeasurementError("two runs at the same input level")
+    return float(_first_fall(levels, gains - gains[0], -drop_db, f"{drop_db:g} dB compression"))
+
+
 # Time-domain figures
 
 

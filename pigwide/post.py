@@ -9,7 +9,7 @@ import numpy as np
 
 from . import measure
 from .measure import MeasurementError
-from .rawfile import RawFileError, read_plot
+from .rawfile import RawFileError, read_plot, read_plots
 
 TONE_LOW = 450e6
 TONE_HIGH = 460e6
@@ -41,6 +41,44 @@ class Report:
 
 def differential(plot, positive, negative):
     return plot.vector(positive) - plot.vector(negative)
+
+
+def constant(plot, name):
+    """The one value of a vector that a deck writes as a constant beside its waveforms."""
+    values = plot.real(name)
+    if not np.all(np.isfinite(values)) or np.ptp(values) != 0:
+        raise MeasurementError(f"{plot.path.name}: {name} is not one constant value in plot '{plot.name}'")
+    return float(values[0])
+
+
+def level_runs(path, needed):
+    """Runs of a stepped-level bench, one plot each, as (available dBm, plot), lowest level first."""
+    runs = []
+    for plot in read_plots(path):
+        missing = [name for name in needed if not plot.has(name)]
+        if missing:
+            raise RawFileError(f"{Path(path).name}: plot '{plot.name}' has no {', '.join(missing)}")
+        runs.append((constant(plot, "source_dbm"), plot))
+
+    levels = [level for level, _ in runs]
+    if len(set(levels)) != len(levels):
+        listed = ", ".join(f"{level:g}" for level in levels)
+        raise MeasurementError(f"{Path(path).name}: two runs at the same input level ({listed} dBm)")
+    return sorted(runs, key=lambda run: run[0])
+
+
+def same_in_every_run(runs, name):
+    values = {constant(plot, name) for _, plot in runs}
+    if len(values) != 1:
+        raise MeasurementError(f"{name} differs between runs ({', '.join(f'{value:g}' for value in sorted(values))})")
+    return values.pop()
+
+
+def report_iip3(report, low, high):
+    """IIP3 from each run and the IM3 slope, each run given as (input dBm, fundamental dBV, IM3 dBV)."""
+    report.figure("iip3_dbm", measure.iip3_dbm(*low))
+    report.figure("iip3_high_dbm", measure.iip3_dbm(*high))
+    report.figure("im3_slope", measure.im3_slope(low[0], high[0], low[2], high[2]))
 
 
 # Benches
@@ -136,12 +174,53 @@ def post_iip3(folder, options, report):
         levels[run] = (input_dbm, fundamental, im3)
         report.note(f"{run} run at {input_dbm:g} dBm per tone: fundamentals {fundamental:.2f} dBV, worse IM3 {im3:.2f} dBV")
 
-    report.figure("iip3_dbm", measure.iip3_dbm(*levels["low"]))
-    report.figure("iip3_high_dbm", measure.iip3_dbm(*levels["high"]))
-    report.figure(
-        "im3_slope",
-        measure.im3_slope(levels["low"][0], levels["high"][0], levels["low"][2], levels["high"][2]),
-    )
+    report_iip3(report, levels["low"], levels["high"])
+
+
+def post_sweep_iip3(folder, options, report):
+    needed = ["time", "outp", "outn", "source_dbm", "tone_low_hz", "tone_high_hz"]
+    runs = level_runs(folder / "sweep_iip3.raw", needed)
+    if len(runs) != 2:
+        raise MeasurementError(f"sweep_iip3.raw must hold exactly two runs, one at each level, and holds {len(runs)}")
+    tone_low = same_in_every_run(runs, "tone_low_hz")
+    tone_high = same_in_every_run(runs, "tone_high_hz")
+    window = options.window_ns * 1e-9
+
+    levels = []
+    for input_dbm, plot in runs:
+        vout = np.real(differential(plot, "outp", "outn"))
+        fundamental, im3 = measure.two_tone_levels(plot.scale(), vout, tone_low, tone_high, window)
+        levels.append((input_dbm, fundamental, im3))
+        report.note(f"run at {input_dbm:g} dBm per tone: fundamentals {fundamental:.2f} dBV, worse IM3 {im3:.2f} dBV")
+
+    report.figure("tone_mhz", tone_low / 1e6)
+    report_iip3(report, *levels)
+
+
+def post_sweep_p1db(folder, options, report):
+    runs = level_runs(folder / "sweep_p1db.raw", ["time", "inp", "inn", "outp", "outn", "source_dbm", "tone_hz"])
+    tone = same_in_every_run(runs, "tone_hz")
+    window = options.window_ns * 1e-9
+
+    levels, gains = [], []
+    for input_dbm, plot in runs:
+        time = plot.scale()
+        vin, vout = (
+            abs(measure.tone_phasors(time, np.real(differential(plot, positive, negative)), [tone], window)[0])
+            for positive, negative in (("inp", "inn"), ("outp", "outn"))
+        )
+        if vin == 0 or vout == 0:
+            raise MeasurementError(f"no {tone / 1e6:g} MHz tone in the run at {input_dbm:g} dBm")
+        if not levels:
+            report.figure("gain_db", measure.db20(vout / vin))
+
+        # from the available power, so only its fall counts
+        levels.append(input_dbm)
+        gains.append(measure.db20(vout) - input_dbm)
+
+    report.figure("tone_mhz", tone / 1e6)
+    report.figure("p1db_dbm", measure.compression_point(levels, gains))
+    report.note(f"gain at {levels[-1]:g} dBm is {gains[0] - gains[-1]:.2f} dB below that at {levels[0]:g} dBm")
 
 
 def post_function(folder, options, report):
@@ -262,6 +341,8 @@ BENCHES = {
     "noise": post_noise,
     "sparam": post_sparam,
     "iip3": post_iip3,
+    "sweep_iip3": post_sweep_iip3,
+    "sweep_p1db": post_sweep_p1db,
     "function": post_function,
     "startup": post_startup,
     "kick": post_kick,
@@ -310,6 +391,12 @@ def parser():
     iip3.add_argument("--low-dbm", type=float, required=True, help="available power per tone of the low run")
     iip3.add_argument("--high-dbm", type=float, required=True, help="available power per tone of the high run")
     iip3.add_argument("--window-ns", type=float, default=200.0)
+
+    # whole periods of every tone, as the decks keep them
+    sweep_iip3 = benches.add_parser("sweep_iip3", parents=[common])
+    sweep_iip3.add_argument("--window-ns", type=float, default=100.0)
+    sweep_p1db = benches.add_parser("sweep_p1db", parents=[common])
+    sweep_p1db.add_argument("--window-ns", type=float, default=20.0)
 
     function = benches.add_parser("function", parents=[common])
     function.add_argument("--window-ns", type=float, default=20.0)

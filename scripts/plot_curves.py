@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot gain and NF at tt from the ac and noise runs of `make plots` into doc/curves_tt.png."""
+"""Plot gain, NF and differential S11 from the ac, noise and sparam runs of `make plots` into doc/."""
 import argparse
 import sys
 from pathlib import Path
@@ -12,46 +12,149 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pigwide import measure  # noqa: E402
-from pigwide.rawfile import read_plot  # noqa: E402
+from pigwide.rawfile import RawFileError, read_plot  # noqa: E402
+
+CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
+RAW_NAMES = {"ac": "ac.raw", "noise": "noise.raw", "sparam": "sp.raw"}
+NF_LIMIT_DB = 4.5
+S11_LIMIT_DB = -8
+
+
+def raw_path(runs, corner, bench):
+    return Path(runs) / corner / "spec" / bench / corner / RAW_NAMES[bench]
+
+
+def gain_curve(path):
+    plot = read_plot(path, ["frequency", "inp", "inn", "outp", "outn"])
+    freq = plot.scale()
+    gain = measure.db20((plot.vector("outp") - plot.vector("outn")) / (plot.vector("inp") - plot.vector("inn")))
+    band = (freq >= 1e6) & (freq <= 10e9)
+    return freq[band], gain[band]
+
+
+def noise_curve(path):
+    plot = read_plot(path, ["frequency", "inoise_spectrum"])
+    freq = plot.scale()
+    noise_figure = measure.noise_figure_db(plot.power_density("inoise_spectrum"))
+    band = (freq >= 10e6) & (freq <= 2e9)
+    return freq[band], noise_figure[band]
+
+
+def s11_curve(path):
+    names = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
+    plot = read_plot(path, ["frequency"] + names)
+    freq = plot.scale()
+    sdd, _ = measure.differential_two_port(freq, measure.s_matrix(plot.vector, 4))
+    return freq, measure.db20(sdd[:, 0, 0])
+
+
+def netlist_words(runs, corners):
+    """The netlist of the runs, from the line of each run's log that names the cells left as schematics."""
+    said = set()
+    for corner in corners:
+        log = Path(runs) / f"{corner}.log"
+        lines = log.read_text().splitlines() if log.is_file() else []
+        found = [line.split(";")[0] for line in lines if line.startswith("Not a sign-off. ")]
+        said.add(found[-1].removeprefix("Not a sign-off. ") if found else "not reported")
+    if len(said) > 1:
+        return "netlists differ between corners"
+    only = said.pop()
+    if only == "not reported":
+        return "netlist not reported"
+    if only.startswith("Schematic of "):
+        return f"layout extracted, {only.removeprefix('Schematic of ')} as schematic"
+    return "layout extracted"
+
+
+def band_axis(axis, ylabel):
+    axis.set_ylabel(ylabel)
+    axis.axvspan(40e6, 1e9, color="green", alpha=0.08)
+    axis.grid(True, which="both", alpha=0.3)
+
+
+def plot_tt(curves, netlist, out):
+    (freq, gain), (noise_freq, noise_figure) = curves
+    figure, (gain_axis, noise_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    gain_axis.semilogx(freq, gain)
+    gain_axis.set_ylim(0, 25)
+    band_axis(gain_axis, "differential gain (dB)")
+    noise_axis.semilogx(noise_freq, noise_figure)
+    noise_axis.axhline(NF_LIMIT_DB, color="red", linestyle="--", linewidth=1)
+    noise_axis.set_ylim(0, 8)
+    noise_axis.set_xlabel("frequency (Hz)")
+    band_axis(noise_axis, "NF (dB)")
+    figure.suptitle(f"pigwide at tt, {netlist} (ac and noise benches)")
+    save(figure, out)
+
+
+def plot_gain_nf(curves, netlist, out):
+    figure, (gain_axis, noise_axis) = plt.subplots(2, 1, figsize=(6.5, 6), sharex=True)
+    for corner, ((freq, gain), (noise_freq, noise_figure)) in curves.items():
+        gain_axis.semilogx(freq, gain, label=corner)
+        noise_axis.semilogx(noise_freq, noise_figure, label=corner)
+    gain_axis.set_ylim(0, 25)
+    band_axis(gain_axis, "differential gain (dB)")
+    gain_axis.legend(fontsize=8, ncol=3, loc="lower center")
+    noise_axis.axhline(NF_LIMIT_DB, color="red", linestyle="--", linewidth=1)
+    noise_axis.set_ylim(0, 8)
+    noise_axis.set_xlabel("frequency (Hz)")
+    band_axis(noise_axis, "NF (dB)")
+    figure.suptitle(f"Gain and NF at every corner, {netlist} (ac and noise benches)")
+    save(figure, out)
+
+
+def plot_s11(curves, netlist, out):
+    figure, axis = plt.subplots(figsize=(6.5, 3.8))
+    for corner, (freq, s11) in curves.items():
+        axis.semilogx(freq, s11, label=corner)
+    axis.axhline(S11_LIMIT_DB, color="red", linestyle="--", linewidth=1)
+    axis.set_ylim(-40, 0)
+    axis.set_xlabel("frequency (Hz)")
+    band_axis(axis, "differential S11 (dB)")
+    axis.legend(fontsize=8, ncol=3, loc="upper left")
+    figure.suptitle(f"Differential S11 at every corner, {netlist} (sparam bench)")
+    save(figure, out)
+
+
+def save(figure, out):
+    figure.tight_layout()
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+    print(f"wrote {out}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ac", default="build/signoff/lna.sim.ac/spec/ac/tt/ac.raw")
-    parser.add_argument("--noise", default="build/signoff/lna.sim.noise/spec/noise/tt/noise.raw")
-    parser.add_argument("--out", default="doc/curves_tt.png")
+    parser.add_argument("--runs", default="build/plots", help="folder with one signoff sim run per corner")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--doc", default="doc")
     arguments = parser.parse_args()
+    corners = [corner for corner in arguments.corners.split(",") if corner]
 
-    ac = read_plot(arguments.ac, ["frequency", "inp", "inn", "outp", "outn"])
-    freq = ac.scale()
-    gain = measure.db20((ac.vector("outp") - ac.vector("outn")) / (ac.vector("inp") - ac.vector("inn")))
+    # every curve is read first, so that a missing run draws nothing
+    readers = {"ac": gain_curve, "noise": noise_curve, "sparam": s11_curve}
+    curves, missing = {}, []
+    for corner in corners:
+        for bench, reader in readers.items():
+            try:
+                curves[corner, bench] = reader(raw_path(arguments.runs, corner, bench))
+            except (RawFileError, measure.MeasurementError) as error:
+                missing.append(f"{bench} at {corner}: {error}")
+    if missing:
+        print("plot_curves: no plot drawn, as some runs can't be read:\n  " + "\n  ".join(missing), file=sys.stderr)
+        return 1
 
-    noise = read_plot(arguments.noise, ["frequency", "inoise_spectrum"])
-    noise_freq = noise.scale()
-    noise_figure = measure.noise_figure_db(noise.power_density("inoise_spectrum"))
-
-    figure, (gain_axis, noise_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    band = (freq >= 1e6) & (freq <= 10e9)
-    gain_axis.semilogx(freq[band], gain[band])
-    gain_axis.set_ylabel("differential gain (dB)")
-    gain_axis.set_ylim(0, 25)
-    gain_axis.grid(True, which="both", alpha=0.3)
-
-    noise_band = (noise_freq >= 10e6) & (noise_freq <= 2e9)
-    noise_axis.semilogx(noise_freq[noise_band], noise_figure[noise_band])
-    noise_axis.axhline(4.5, color="red", linestyle="--", linewidth=1)
-    noise_axis.axvspan(40e6, 1e9, color="green", alpha=0.08)
-    noise_axis.set_ylabel("NF (dB)")
-    noise_axis.set_ylim(0, 8)
-    noise_axis.set_xlabel("frequency (Hz)")
-    noise_axis.grid(True, which="both", alpha=0.3)
-
-    figure.suptitle("pigwide at tt, core extracted (ac and noise benches)")
-    figure.tight_layout()
-    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.out, dpi=80)
-    print(f"wrote {arguments.out}")
+    netlist = netlist_words(arguments.runs, corners)
+    doc = Path(arguments.doc)
+    if "tt" in corners:
+        tt_netlist = netlist_words(arguments.runs, ["tt"])
+        plot_tt((curves["tt", "ac"], curves["tt", "noise"]), tt_netlist, doc / "curves_tt.png")
+    gain_noise = {corner: (curves[corner, "ac"], curves[corner, "noise"]) for corner in corners}
+    plot_gain_nf(gain_noise, netlist, doc / "gain_nf_corners.png")
+    plot_s11({corner: curves[corner, "sparam"] for corner in corners}, netlist, doc / "s11_corners.png")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

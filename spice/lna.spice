@@ -5,9 +5,4 @@
 .subckt lna inp inn outp outn en vdd vss
 xcore inp inn outp outn en vb_cg vb_cs vb_casc cmcs cmcs cmout cmout vdd vss lna_core
 xbias en vb_cg vb_cs vb_casc vdd vss lna_bias
-
-* estimated wire loads to the bias block, until it is drawn
-cwvbcg vb_cg vss 20f
-cwvbcs vb_cs vss 20f
-cwvbcasc vb_casc vss 20f
 .ends lna

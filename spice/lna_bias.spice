@@ -54,16 +54,16 @@ xccasc vss vb_casc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2 ad=2.9 as=5.8 
 xoffcasc vb_casc en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
 
 * damped vdd decoupling
-xrdec1 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ about 100 ohm each, 10 in parallel
-xrdec2 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdec3 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdec4 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdec5 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdec6 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdec7 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdec8 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdec9 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdec10 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrdec1 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.52 $ about 100 ohm each, 10 in parallel, at the shortest length that Magic's rules accept
+xrdec2 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrdec3 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrdec4 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrdec5 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrdec6 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrdec7 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrdec8 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrdec9 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrdec10 vdd decap vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 xcdec1 vss decap vss vss sky130_fd_pr__nfet_01v8 w=150 l=15 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ 6 x 18 pF
 xcdec2 vss decap vss vss sky130_fd_pr__nfet_01v8 w=150 l=15 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5
 xcdec3 vss decap vss vss sky130_fd_pr__nfet_01v8 w=150 l=15 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5

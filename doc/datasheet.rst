@@ -1,0 +1,162 @@
+pigwide LNA datasheet
+=====================
+
+pigwide is an inductorless, fully differential, noise-cancelling low-noise
+amplifier for the RF input of a terrestrial and cable TV tuner on SKY130. It
+covers 40 MHz to 1 GHz from a 75 ohm source through an external balun and
+drives the tuner's mixer directly. It runs from one 1.62 to 1.98 V supply
+and needs no inductor, no trim and no clock.
+
+Each half is a common-gate stage for the input match and a common-source
+stage for the gain. The common-gate gate is driven through a MIM capacitor
+from its own half's common-source output, which carries -A times the pin
+voltage, so the common-gate device's transconductance is boosted by 1 + A and
+a 37.5 ohm match needs only about 4 mS. The output stage sums each half's
+common-gate drain with the opposite half's common-source output, which
+cancels the common-gate device's noise. A constant-gm bias block sets every
+transconductance as a multiple of one resistor, so the gain holds over
+process, supply and temperature.
+
+Block diagram
+-------------
+
+::
+
+     75 ohm  balun
+     source -)||(-- inp --+--> lna_cg  M2+ with RL1 ------------ cgp --> M5+ --+
+             )||(         |       ^ gate through C2                             +--> outp   (lna_out)
+       centre tap to vss  |       |                              csn --> M6+ --+
+                          +--> lna_cs  M1+, M4+ over M3+, RL2 -- csp --> M6- of outn
+                    inn -- the other half, a mirror image, gives cgn, csn and outn
+                    en ---> lna_bias  constant gm, start-up --> vb_cg, vb_cs, vb_casc
+
+lna_cg, lna_cs and lna_out form the core cell lna_core. The bias block
+lna_bias also holds the damped supply decoupling (about 10 ohm in series with
+110 pF).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - Common-gate sources, 37.5 ohm each in differential mode. They need a
+       DC path to vss of 1 ohm or less (the balun's centre tap), which
+       returns about 0.4 mA from each pin.
+   * - outp, outn
+     - output
+     - To the mixer, DC about 0.86 V at tt. Each must be AC-coupled. The
+       specification's load is 0.5 pF and 2 kohm a side.
+   * - en
+     - input
+     - 1.8 V CMOS level. High turns the LNA on, low leaves leakage only.
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V.
+   * - vss
+     - ground
+     -
+
+en is a static pin, driven by the SoC's control registers. The IP holds no
+logic, register or clock, so it has no logic testbench, synthesis flow or
+logic fault.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Source
+     - 75 ohm differential through a balun with its centre tap to vss (the
+       testbenches use a 2 uH primary and two 0.5 uH secondary halves, coupling
+       0.9999, winding Q of 200 at 40 MHz)
+   * - Load
+     - 0.5 pF and 2 kohm (AC-coupled) on each output
+   * - Supply feed
+     - up to 10 nH and 0.5 ohm (kick_feed bench)
+
+Performance
+-----------
+
+Every figure below is from one run of ``make signoff`` over the five corners
+of the specification (tt, slow_hot, slow_cold, fast_cold and fast_hot), on the
+whole LNA drawn and extracted (capacitance only) unless the table says
+otherwise. "model" marks a figure of the Python model, whose parameters come
+from simulations of the extracted netlist at the same corner. Rows with a
+sample count are the fixed-seed mismatch run at tt. The limits of rows named in
+the specification are the specification's, and the others are the design's own.
+
+.. include:: datasheet_rows.rst
+
+Gain and NF at each corner are in the first figure below, and the differential
+S11 in the second, from the ac, noise and sparam benches on the extracted LNA.
+
+.. image:: gain_nf_corners.png
+
+.. image:: s11_corners.png
+
+Linearity over frequency and level
+----------------------------------
+
+IIP3 is held to the specification only at tt for tones at 450 and 460 MHz.
+The sweeps below cover every corner and the band. They take too long for CI
+and are made by ``make sweeps``, which writes the table.
+
+.. include:: linearity.rst
+
+Model
+-----
+
+``pigwide/model.py`` gives the gain, noise factor and cancellation residual
+from the design's equations (``doc/design.rst``, Model). Its parameters come
+from operating-point, AC and noise runs of the extracted netlist at each
+corner, made by the model bench. At 500 MHz its NF is within 0.11 dB of
+``.noise`` at every corner (model_nf in the table above). Across the band it
+reads up to 0.25 dB high at 1 GHz, where the node admittances, taken at
+500 MHz, are furthest from their own frequency.
+
+The first figure below sweeps RL1 against A Rs at tt. The model's NF at
+500 MHz follows the simulated points within 0.015 dB. The second compares the
+LNA with the usual common-gate, common-source LNA of the same supply current,
+in which M2 alone must match the source (gm2 = 1/Rs, 2.5 mA a side against
+0.36 mA here) and the common-source pair keeps about two thirds of its
+current. The gate boost saves about 1.3 dB in the middle of the band.
+
+.. image:: model_balance.png
+
+.. image:: model_boost.png
+
+Layout
+------
+
+The whole LNA is drawn. The core and the bias block are each drawn by a
+script with the kit's Magic device generators, and the top cell joins them
+with the bias lines, the two self-bias loops, the supply straps and the pins.
+It passes Magic and KLayout DRC with no error and netgen LVS, at each level.
+
+.. image:: layout_lna.png
+
+Open items
+----------
+
+These figures are open and listed in ``signoff/pending``:
+
+- The real part of the supply pin's admittance is negative below about
+  50 MHz. No supply network with the on-chip decoupling resonates there, and
+  the LNA settles after kicks through a 10 nH, 0.5 ohm feed, but a supply
+  with a high impedance near 5 MHz should be checked with this figure.
+- NF at tt misses the 3.0 dB stretch row, and the common-mode conversion
+  misses the -30 dB stretch row.
+- The switchable 6 dB gain step is not designed.
