@@ -46,8 +46,8 @@ Pins
    * - inp, inn
      - input
      - Common-gate sources, 37.5 ohm each in differential mode. They need a
-       DC path to vss of 1 ohm or less (the balun's centre tap), which
-       returns about 0.4 mA from each pin.
+       DC path to vss (the balun's centre tap), which returns about 0.4 mA
+       from each pin.
    * - outp, outn
      - output
      - To the mixer, DC about 0.86 V at tt. Each must be AC-coupled. The
@@ -100,6 +100,11 @@ the specification are the specification's, and the others are the design's own.
 
 .. include:: datasheet_rows.rst
 
+The bias holds every transconductance rather than every current, so the
+supply current follows the mobility. It is highest at fast_cold (44 mW) and
+lowest at slow_cold (18.6 mW). The specification sets the 36 mW limit at tt
+alone, and the supply feed should be sized for the fast corners.
+
 Gain and NF at each corner are in the first figure below, and the differential
 S11 in the second, from the ac, noise and sparam benches on the extracted LNA.
 
@@ -114,6 +119,12 @@ IIP3 is held to the specification only at tt for tones at 450 and 460 MHz.
 The sweeps below cover every corner and the band. They take too long for CI
 and are made by ``make sweeps``, which writes the table.
 
+IIP3 is lowest at slow_cold, where it falls under the -12 dBm of the
+specification's tt row (-13.2 dBm at 100 MHz, -11.9 dBm at 450 MHz). There
+the bias draws the least current for the same transconductance, 11.5 mA in
+all against 19.6 mA at tt, so every device runs at a smaller overdrive. A
+system that needs -12 dBm over temperature must allow for this.
+
 .. include:: linearity.rst
 
 Model
@@ -123,16 +134,18 @@ Model
 from the design's equations (``doc/design.rst``, Model). Its parameters come
 from operating-point, AC and noise runs of the extracted netlist at each
 corner, made by the model bench. At 500 MHz its NF is within 0.11 dB of
-``.noise`` at every corner (model_nf in the table above). Across the band it
-reads up to 0.25 dB high at 1 GHz, where the node admittances, taken at
-500 MHz, are furthest from their own frequency.
+``.noise`` at every corner (model_nf in the table above). Against the noise
+bench's curves it is within 0.17 dB from 40 to 500 MHz at every corner, and
+reads 0.04 to 0.39 dB high at 1 GHz (worst at slow_hot), because it takes the
+node admittances at 500 MHz as a conductance and a capacitance.
 
 The first figure below sweeps RL1 against A Rs at tt. The model's NF at
 500 MHz follows the simulated points within 0.015 dB. The second compares the
 LNA with the usual common-gate, common-source LNA of the same supply current,
 in which M2 alone must match the source (gm2 = 1/Rs, 2.5 mA a side against
 0.36 mA here) and the common-source pair keeps about two thirds of its
-current. The gate boost saves about 1.3 dB in the middle of the band.
+current. At 500 MHz the model gives the unboosted LNA 4.22 dB against 2.93 dB
+at tt, and 5.58 dB against 3.67 dB at slow_hot.
 
 .. image:: model_balance.png
 
@@ -144,7 +157,13 @@ Layout
 The whole LNA is drawn. The core and the bias block are each drawn by a
 script with the kit's Magic device generators, and the top cell joins them
 with the bias lines, the two self-bias loops, the supply straps and the pins.
-It passes Magic and KLayout DRC with no error and netgen LVS, at each level.
+The whole LNA is 560 by 507 um (284,100 um2, lna.area_um2), of which the core
+is 551 by 334 um (184,200 um2) and the bias block 335 by 131 um (44,000 um2).
+Each of the three cells passes Magic and KLayout DRC with no error and netgen
+LVS (``signoff/lna_top.toml``, ``signoff/lna_core.toml`` and
+``signoff/lna_bias.toml``). The pins are labelled on the top cell's metal:
+inp and inn on met3 at its left and right edges, outp, outn and vdd on met5
+(outp and outn at its top edge), and en and vss on met3 below the core.
 
 .. image:: layout_lna.png
 

@@ -7,7 +7,9 @@ in ``spice/lna.spice``, the first three as one drawn cell, lna_core
 the match, a common-source stage (M1 under the cascode M3, with the PMOS M4
 reusing its current) for the gain, and an output stage (M5 and M6) that sums
 the two paths. Each figure quoted here names its bench, and whether it comes
-from the schematic or from the LNA with the core extracted.
+from the schematic, from the LNA with only the core extracted (the runs made
+before the bias block and the top cell were drawn), or from the whole LNA
+extracted.
 
 Ports
 -----
@@ -285,7 +287,7 @@ is a negative feedback of about 1.1 mS on csp. Without it the terms of M1, M4
 and RL2 came out 12 to 20% high and the NF 0.2 dB high at tt.
 
 The parameters come from the model bench (``python3 -m pigwide.model_bench``),
-which simulates the same netlist as the other benches, with the core extracted.
+which simulates the same netlist as the other benches, the whole LNA extracted.
 It finds each device and resistor by the nets at its terminals, since extraction
 renames them. An operating point of the whole LNA in the benches' fixture gives
 gm, gds and the capacitances of every finger. Two AC points (1 MHz and 500 MHz)

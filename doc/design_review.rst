@@ -34,7 +34,7 @@ First review
        pm_m5, 45 degrees at least)
      - Loops met, 82 degrees (M4) and 95 degrees (M5) or more at every
        corner. Common-mode conversion open (stretch row), worst sample
-       -17.4 dB, best -42.0 dB.
+       -16.0 dB, best -51.6 dB.
    * - R2
      - Supply rail rings through the CS common mode, real part of the supply
        admittance about -0.22 S.
@@ -44,8 +44,8 @@ First review
      - kick bench: ring_mv after vdd and input kicks, and the lowest real
        part of the supply admittance
      - Ringing met at every corner with the 1 nH feed (0.021 mV) and the
-       10 nH feed (0.025 mV). The real part of the supply admittance is
-       positive above about 50 MHz but down to -436 mS near 5 MHz
+       10 nH feed (0.027 mV). The real part of the supply admittance is
+       positive above about 50 MHz but down to -444 mS near 5 MHz
        (slow_cold), listed in ``signoff/pending`` (see T2).
    * - R3
      - NMOS flicker noise sets the NF at 40 MHz.
@@ -54,23 +54,23 @@ First review
        A of about 7. M5 went from L = 0.3 to 0.25 um for bandwidth (see T3).
      - noise bench at every corner, with the device shares at 40 MHz and
        1 GHz
-     - Met. NF at 40 MHz is 4.06 dB at worst (fast_hot), where the 1 GHz
-       figure is 4.12 dB.
+     - Met. NF at 40 MHz is 4.07 dB at worst (fast_hot), where the 1 GHz
+       figure is 4.13 dB.
    * - R4
      - Coupling divider and corner scaling use up the NF margin at 1 GHz.
      - serious
      - C1 = 11 pF and C4 = 15 pF, A budgeted through the divider.
      - ac bench (A and the pin-to-gate ratios), noise bench at slow_hot
      - Met. M1 and M4 ratios 0.84 and 0.88 at 500 MHz (tt). Worst NF
-       4.28 dB at slow_hot, 1 GHz.
+       4.29 dB at slow_hot, 1 GHz.
    * - R5
      - One long start-up transient at a fine step would take most of CI.
      - serious
      - Start-up at a 5 ns step, separate 600 ns kick benches at 20 ps.
      - each bench timed once at tt (README)
-     - Met. The extracted core made the transient benches slow (see
-       ``doc/failures.rst``). The slowest bench (iip3) takes 9 minutes and
-       the whole sign-off of both configurations 11 minutes on 8 cores.
+     - Met. The extracted LNA made the transient benches slow (see
+       ``doc/failures.rst``). The slowest bench (iip3) takes 11 minutes and
+       the whole sign-off of the four configurations 15 minutes on 8 cores.
    * - R6
      - en rising drives the M2 gate below ground.
      - minor
@@ -95,13 +95,13 @@ First review
      - minor
      - Each node budgeted with its next stage and the MIM plates.
      - ac bench at slow_hot
-     - Met. f_high is 1.35 GHz at slow_hot and peaking 0.79 dB (see T3).
+     - Met. f_high is 1.34 GHz at slow_hot and peaking 0.79 dB (see T3).
    * - R9
      - The S-parameter bench terminates the pin common mode resistively.
      - minor
      - None beyond R1.
      - kick bench with the balun in place, K with mismatch samples later
-     - Met. K is 100 or more at every corner, and 110 or more in each of
+     - Met. K is 100 or more at every corner, and 108 or more in each of
        30 mismatch samples at tt (own row k_mismatch).
 
 Second review
@@ -150,7 +150,7 @@ Review of the first design
        for more gm at the same current, RL1 and RL2 raised.
      - fast_hot, a locked corner
      - Met. A spans 5.8 to 7.2 over the corners. NF at fast_hot is
-       4.12 dB.
+       4.13 dB.
    * - T2
      - The supply pin is a negative resistance (-0.13 to -0.24 S), and a
        10 nH, 0.5 ohm feed makes the LNA oscillate near 280 MHz.
@@ -161,8 +161,8 @@ Review of the first design
      - kick_feed bench (own row ringing_feed, 2 mV at most), kick bench
        (own row supply_conductance, 0 S at least), loops bench for the two
        loops whose decoupling moved
-     - Ringing met at every corner (0.025 mV). Conductance open: positive
-       above about 50 MHz, -436 mS near 5 MHz at slow_cold, after four
+     - Ringing met at every corner (0.027 mV). Conductance open: positive
+       above about 50 MHz, -444 mS near 5 MHz at slow_cold, after four
        attempts recorded in ``doc/failures.rst``.
    * - T3
      - NF 4.22 dB and f_high 1.38 GHz at slow_hot leave little for
@@ -171,13 +171,13 @@ Review of the first design
      - The first extraction gave 1.16 GHz. M5 at L = 0.25 um, M5 beside C5
        in the layout, and a cross capacitor from each CG drain to the
        opposite CS output.
-     - the sign-off run on the extracted core
-     - Met. f_high 1.35 GHz and NF 4.28 dB at slow_hot, extracted. The
-       bias block and the top level are still schematic.
+     - the sign-off run on the extracted LNA
+     - Met. f_high 1.34 GHz and NF 4.29 dB at slow_hot, with the whole
+       LNA drawn and extracted.
    * - T4
      - Common-mode conversion of -13.2 dB shares T2's cause.
      - minor (stretch row)
      - None beyond T2.
      - mismatch bench, 30 samples at tt
-     - Open. -17.4 dB worst. The T2 fix moved it little, so supply bounce is
+     - Open. -16.0 dB worst. The T2 fix moved it little, so supply bounce is
        not its main cause.

@@ -231,3 +231,14 @@ redrawn, and the decoupling's series resistors are now 0.52 um long, which
 raises the damping resistance by about 1%. A second try drew xrcasc as two
 stripes, whose extra contact heads raised vb_casc by 27 mV at tt, so it is one
 16 um stripe as in the schematic (``signoff/lna_bias.toml``).
+
+IIP3 under -12 dBm at slow_cold
+-------------------------------
+
+The linearity sweeps (``make sweeps``, whole LNA extracted) give an IIP3 of
+-13.2 dBm at 100 MHz and -11.9 dBm at 450 MHz at slow_cold, against -6.6 dBm
+at tt. The constant-gm bias holds each transconductance, so at -40 C, where
+the mobility is highest, it does so at the least current (11.5 mA in all
+against 19.6 mA at tt) and every device has less overdrive. The specification
+sets IIP3 at tt alone, so nothing was changed, and the datasheet gives the
+figure at every corner.

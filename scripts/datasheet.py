@@ -24,10 +24,19 @@ def load_tables(path):
 
 
 def rows_of(config):
+    """The rows of a configuration, the specification's (included) first."""
     rows = []
-    for table in load_tables(ROOT / "signoff" / f"{config}.toml"):
+    for table in reversed(load_tables(ROOT / "signoff" / f"{config}.toml")):
         rows += table.get("spec", [])
     return rows
+
+
+def all_drawn(config):
+    """Whether every cell that a configuration lists has a layout, so that its runs are extracted."""
+    table = load_tables(ROOT / "signoff" / f"{config}.toml")[0]
+    library = table.get("library", {})
+    layouts = {cell["name"]: cell.get("layout") for cell in table.get("cell", [])}
+    return all(layouts.get(cell, library.get("layout")) for cell in library.get("cells", []))
 
 
 def values_of(config, runs):
@@ -42,19 +51,22 @@ def values_of(config, runs):
 
 
 def limit_text(row):
-    parts = []
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
     if "min" in row:
-        parts.append(f"{row['min']:g} min")
-    if "max" in row:
-        parts.append(f"{row['max']:g} max")
-    return ", ".join(parts)
+        return f"{row['min']:g}{unit} min"
+    return f"{row['max']:g}{unit} max"
 
 
-def source(row, lines):
+def source(row, lines, drawn):
     if row["figure"].split(".")[0] in MODEL_BENCHES:
         return "model"
     netlists = {line["netlist"] for line in lines}
-    return "extracted" if netlists == {"layout"} else ", ".join(sorted(netlists))
+    # signoff says "configured" where the configuration chose the netlists, all drawn here
+    if netlists <= {"layout", "configured"} and ("configured" not in netlists or drawn):
+        return "extracted"
+    return ", ".join(sorted(netlists))
 
 
 def number(value):
@@ -75,7 +87,7 @@ def worst(row, lines):
 def status(row, value):
     met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
     text = "met" if met else "missed"
-    return text + (" (stretch)" if row.get("stretch") else "")
+    return text + (", stretch row" if row.get("stretch") else "")
 
 
 def printed(folder, name):
@@ -107,6 +119,7 @@ def main():
     lines = []
     for config in CONFIGS:
         values = values_of(config, runs)
+        drawn = all_drawn(config)
         for row in rows_of(config):
             found = [line for line in values.get(row["name"], []) if line["where"].split("/")[0] in CORNERS
                      or line["where"].startswith(tuple(CORNERS))]
@@ -119,8 +132,8 @@ def main():
             lines.append([
                 row["name"] + (f" ({config})" if config != "lna" else ""),
                 row.get("about", ""),
-                f"{limit_text(row)} {row.get('unit', '')}".strip(),
-                source(row, found),
+                limit_text(row),
+                source(row, found, drawn),
                 f"{number(value)} ({status(row, value)})",
                 where + samples,
                 number(min(numbers)),

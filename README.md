@@ -123,14 +123,16 @@ line reads `SIGNOFF PASS` is signed off. `.ci/run` installs the packages, runs
 the tests, runs `signoff run` on every configuration and prints
 `signoff/pending`.
 
-The benches below were timed in one run of `make signoff` on 8 cores, which
-took 11 minutes for both configurations. Each time is one run at tt on the
-extracted core.
+The benches below were timed in one run of `make signoff` on 8 cores, with
+the linearity sweeps (`make sweeps`, two simulations) running beside it. The
+whole run took 15 minutes for the four configurations, of which 12 minutes
+were the whole LNA's benches and 1 minute its planted faults. Each time is one
+run at tt on the extracted LNA.
 
 | bench | time |
 |---|---|
-| ac, noise, sparam, loops, mismatch (each sample) | 2 to 10 s |
-| function | 52 s |
-| kick, kick_feed | 141 s, 134 s |
-| startup | 302 s |
-| iip3 | 541 s |
+| ac, noise, sparam, loops, mismatch (each sample), model | 2 to 12 s |
+| function | 57 s |
+| kick, kick_feed | 191 s, 158 s |
+| startup | 410 s |
+| iip3 | 652 s |
