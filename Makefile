@@ -44,9 +44,9 @@ signoff: setup layout
 	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || status=1; \
 	done; exit $$status
 
-# doc/curves_tt.png, doc/gain_nf_corners.png, doc/s11_corners.png, doc/model_balance.png and
-# doc/model_boost.png, committed with this generator. A missed row also ends signoff sim with 1,
-# so the plot scripts judge each run by its own files.
+# doc/gain_nf_corners.png, doc/s11_corners.png, doc/model_balance.png and doc/model_boost.png,
+# committed with this generator. A missed row also ends signoff sim with 1, so the plot scripts
+# judge each run by its own files.
 PLOT_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
 plots: setup layout
 	mkdir -p build/plots

@@ -72,21 +72,6 @@ def band_axis(axis, ylabel):
     axis.grid(True, which="both", alpha=0.3)
 
 
-def plot_tt(curves, netlist, out):
-    (freq, gain), (noise_freq, noise_figure) = curves
-    figure, (gain_axis, noise_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    gain_axis.semilogx(freq, gain)
-    gain_axis.set_ylim(0, 25)
-    band_axis(gain_axis, "differential gain (dB)")
-    noise_axis.semilogx(noise_freq, noise_figure)
-    noise_axis.axhline(NF_LIMIT_DB, color="red", linestyle="--", linewidth=1)
-    noise_axis.set_ylim(0, 8)
-    noise_axis.set_xlabel("frequency (Hz)")
-    band_axis(noise_axis, "NF (dB)")
-    figure.suptitle(f"pigwide at tt, {netlist} (ac and noise benches)")
-    save(figure, out)
-
-
 def plot_gain_nf(curves, netlist, out):
     figure, (gain_axis, noise_axis) = plt.subplots(2, 1, figsize=(6.5, 6), sharex=True)
     for corner, ((freq, gain), (noise_freq, noise_figure)) in curves.items():
@@ -147,9 +132,6 @@ def main():
 
     netlist = netlist_words(arguments.runs, corners)
     doc = Path(arguments.doc)
-    if "tt" in corners:
-        tt_netlist = netlist_words(arguments.runs, ["tt"])
-        plot_tt((curves["tt", "ac"], curves["tt", "noise"]), tt_netlist, doc / "curves_tt.png")
     gain_noise = {corner: (curves[corner, "ac"], curves[corner, "noise"]) for corner in corners}
     plot_gain_nf(gain_noise, netlist, doc / "gain_nf_corners.png")
     plot_s11({corner: curves[corner, "sparam"] for corner in corners}, netlist, doc / "s11_corners.png")
