@@ -322,7 +322,9 @@ by ``layout/lna_core.tcl`` with the kit's Magic device generators. ``make
 layout`` writes ``build/gds/lna_core.gds`` with the other two cells, and
 ``make layout-plot`` draws ``doc/layout_lna.png`` and ``doc/layout_core.png``. The device sizes sit in one table at the top of the
 script, named as the netlist's instances, so that a size change is one edit
-there and one in ``spice/``.
+there and one in ``spice/``. The three layout scripts share their few drawing
+helpers (grid snapping, rectangles, vias, labels and device placement) in
+``layout/draw.tcl``.
 
 The P half is on the left and the N half on the right, mirror images about
 x = 0. Every matched pair is one row of units centred on the axis, common

@@ -18,16 +18,10 @@ set levels {en -6.0 vb_casc -10.0 vb_cs -14.0 vb_cg -18.0}
 set pins {en -3.0 vb_cg -1.0 vb_cs 1.0 vb_casc 3.0}
 
 # ---- helpers ------------------------------------------------------------------------------
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc setbox {x0 y0 x1 y1} {
-    box values [g [expr {min($x0, $x1)}]]um [g [expr {min($y0, $y1)}]]um \
-        [g [expr {max($x0, $x1)}]]um [g [expr {max($y0, $y1)}]]um
-}
-proc R {layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; paint $layer }
+source layout/draw.tcl
 # via3 (0.4 um box) and via4 (1.18 um box) centred on x y, through the kit's procedures
 proc via3 {x y} { setbox [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]; sky130::via3_draw }
 proc via4 {x y} { setbox [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]; sky130::via4_draw }
-proc label_at {name layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; label $name c $layer; port make }
 
 # ---- cells --------------------------------------------------------------------------------
 gds read build/gds/lna_core.gds

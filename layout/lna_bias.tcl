@@ -46,15 +46,7 @@ set mirror_drain {xpa nbias xpb pbias xpcs cs_replica xpcg vb_cg xpcasc vb_casc}
 # ---- helpers --------------------------------------------------------------------------------
 cellname rename (UNNAMED) lna_bias
 snap internal
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc setbox {x0 y0 x1 y1} {
-    box values [g [expr {min($x0, $x1)}]]um [g [expr {min($y0, $y1)}]]um \
-        [g [expr {max($x0, $x1)}]]um [g [expr {max($y0, $y1)}]]um
-}
-proc R {layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; paint $layer }
-proc V {n x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; sky130::via${n}_draw }
-proc mcon {x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; sky130::mcon_draw }
-proc label_at {name layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; label $name c $layer; port make }
+source layout/draw.tcl
 proc via1_at {x y} { V 1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
 proc via2_at {x y} { V 2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
 # via1 on a source or drain stripe, its extra enclosure along the stripe so that stripes
@@ -67,21 +59,6 @@ proc via1_stripe {x y} {
     paint m2
 }
 
-# one cell per set of parameters, placed with its origin (its centre) at x y
-proc put {dev name x y args} {
-    global defs
-    set key [list $dev {*}$args]
-    if {![info exists defs($key)]} {
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$dev tmp_gen {*}$args
-        set defs($key) [instance list celldef tmp_gen]
-        select cell tmp_gen
-        delete
-    }
-    getcell $defs($key) 0 child 0 0 parent [g $x]um [g $y]um
-    identify $name
-    select clear
-}
 proc res_dev {w} { return res_high_po_[string map {. p} [format %.2f $w]] }
 
 # ---- rows and their channels ------------------------------------------------------------------

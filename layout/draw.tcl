@@ -1,0 +1,30 @@
+# drawing helpers shared by the layout scripts, coordinates in um on a 5 nm grid
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc setbox {x0 y0 x1 y1} {
+    box values [g [expr {min($x0, $x1)}]]um [g [expr {min($y0, $y1)}]]um \
+        [g [expr {max($x0, $x1)}]]um [g [expr {max($y0, $y1)}]]um
+}
+proc R {layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; paint $layer }
+# via1 to via3 through the kit's procedures, which add the metal enclosures
+proc V {n x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; sky130::via${n}_draw }
+proc mcon {x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; sky130::mcon_draw }
+proc label_at {name layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; label $name c $layer; port make }
+
+# one cell per set of parameters, placed with its origin (its centre) at x y, mirrored
+# left to right if args start with "mirror"
+proc put {dev name x y args} {
+    global defs
+    set orient [expr {[lindex $args 0] eq "mirror" ? "h" : "0"}]
+    if {$orient eq "h"} { set args [lrange $args 1 end] }
+    set key [list $dev {*}$args]
+    if {![info exists defs($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$dev tmp_gen {*}$args
+        set defs($key) [instance list celldef tmp_gen]
+        select cell tmp_gen
+        delete
+    }
+    getcell $defs($key) $orient child 0 0 parent [g $x]um [g $y]um
+    identify $name
+    select clear
+}
