@@ -242,3 +242,12 @@ the mobility is highest, it does so at the least current (11.5 mA in all
 against 19.6 mA at tt) and every device has less overdrive. The specification
 sets IIP3 at tt alone, so nothing was changed, and the datasheet gives the
 figure at every corner.
+
+P1dB 3 dB low with a short settle
+---------------------------------
+
+The first compression bench settled 200 ns after each reset before its window.
+The gain kept recovering for about a microsecond while the gate bias lines
+followed the rectified signal (2.5 dB between 0.2 and 1.5 us at -8 dBm), and
+the input P1dB came out about 3 dB low. Each level now settles for 1 us
+(``bench/sweep_p1db.sp``, schematic, tt).
