@@ -1,4 +1,4 @@
-pigwide kick: ringing after supply and input kicks, and the supply admittance
+pigwide kick: ringing after supply and input kicks
 .include ../spice/lna.spice
 .include fixture.inc
 
@@ -24,16 +24,5 @@ save v(outp) v(outn)
 tran 20p 600n 0 20p
 write kick.raw v(outp) v(outn)
 
-* The feed is shorted for the admittance, so the source drives the pin. Dividing
-* by the pin voltage removes what is left of it. The reset comes first because
-* an op straight after the transient can end in ngspice's transient fallback.
-reset
-save i(vsupply) v(vdd_lna)
-alter lfeed = 1e-15
-alter rfeed = 1e-3
-ac dec 40 1meg 5g
-let ysupply = -i(vsupply) / v(vdd_lna)
-settype admittance ysupply
-write kick_ac.raw ysupply
 .endc
 .end

@@ -339,6 +339,46 @@ def unity_crossings(freq, loop):
     return crossings
 
 
+def band_crossings(freq, loop):
+    """Frequency and phase margin in degrees at every crossing of |T| = 1 of an AC-coupled loop.
+
+    The loop is below unity at both ends of the sweep and above it in between. The phase is
+    unwrapped from the frequency of the highest gain, where it must be within 90 degrees of
+    negative feedback, and each margin is 180 less the phase's distance from there, so a lead
+    at the lower crossing counts like a lag at the upper one.
+    """
+    freq = _frequency_axis(freq)
+    loop = _finite(np.asarray(loop, dtype=complex), "loop gain")
+    if loop.shape != freq.shape:
+        raise MeasurementError("loop gain and frequency axis differ in length")
+    if np.any(loop == 0):
+        raise MeasurementError("loop gain is exactly zero somewhere")
+
+    gain = db20(loop)
+    peak = int(np.argmax(gain))
+    if gain[peak] <= 0:
+        raise MeasurementError(f"loop gain peaks at {gain[peak]:.3g} dB, so it never reaches unity")
+    for end, where in ((0, "start"), (-1, "end")):
+        if gain[end] >= 0:
+            raise MeasurementError(f"loop gain is still {gain[end]:.3g} dB at the {where} of the sweep ({freq[end]:g} Hz)")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * np.round(phase[peak] / 360)
+    if abs(phase[peak]) >= 90:
+        raise MeasurementError(
+            f"loop phase is {phase[peak]:.1f} degrees at its peak ({freq[peak]:g} Hz), not negative feedback"
+        )
+
+    crossings = []
+    position = np.log10(freq)
+    above = gain > 0
+    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        fraction = -gain[index - 1] / (gain[index] - gain[index - 1])
+        at = position[index - 1] + fraction * (position[index] - position[index - 1])
+        angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+        crossings.append((float(10**at), float(180 - abs(angle))))
+    return crossings
+
+
 def phase_margin(freq, loop):
     """Unity-gain frequency and phase margin (degrees) at the crossing of least margin."""
     return min(unity_crossings(freq, loop), key=lambda crossing: crossing[1])

@@ -15,6 +15,7 @@ TONE_LOW = 450e6
 TONE_HIGH = 460e6
 FUNCTION_TONE = 500e6
 LOOPS = ("m4", "m5")
+SUPPLY_SPOTS = (("1m", 1e6), ("5m", 5e6), ("25m", 25e6), ("100m", 100e6))
 
 
 class Report:
@@ -293,16 +294,24 @@ def ringing_mv(path):
 def post_kick(folder, options, report):
     report.figure("ring_mv", ringing_mv(folder / "kick.raw"))
 
-    admittance = read_plot(folder / "kick_ac.raw", ["frequency", "ysupply"])
-    lowest, lowest_freq = measure.lowest_in_band(
-        admittance.scale(), np.real(admittance.vector("ysupply")), 1e6, 5e9
-    )
+
+def post_supply(folder, options, report):
+    admittance = read_plot(folder / "supply.raw", ["frequency", "ysupply"])
+    freq = admittance.scale()
+    conductance = np.real(admittance.vector("ysupply"))
+    lowest, lowest_freq = measure.lowest_in_band(freq, conductance, 1e6, 5e9)
     report.figure("yre_min_ms", lowest * 1e3)
+    for label, frequency in SUPPLY_SPOTS:
+        report.figure(f"yre_{label}_ms", measure.value_at_log_frequency(freq, conductance, frequency) * 1e3)
     report.note(f"lowest supply conductance at {lowest_freq / 1e6:.4g} MHz")
 
 
 def post_kick_feed(folder, options, report):
     report.figure("ring_feed_mv", ringing_mv(folder / "kick_feed.raw"))
+
+
+def post_kick_feed100(folder, options, report):
+    report.figure("ring_feed100_mv", ringing_mv(folder / "kick_feed100.raw"))
 
 
 def post_mismatch(folder, options, report):
@@ -317,14 +326,19 @@ def post_mismatch(folder, options, report):
         report.figure(name, measure.value_at_log_frequency(freq, measure.db20(response / drive), 500e6))
 
 
+def loop_runs(folder, name):
+    plot = read_plot(folder / f"loops_{name}.raw", ["frequency", "voltage_v", "voltage_i", "current_v", "current_i"])
+    runs = [plot.vector(vector) for vector in ("voltage_v", "voltage_i", "current_v", "current_i")]
+    return plot.scale(), measure.tian_loop_gain(*runs)
+
+
+def listed(crossings):
+    return ", ".join(f"{degrees:.1f} deg at {frequency / 1e6:.4g} MHz" for frequency, degrees in crossings)
+
+
 def post_loops(folder, options, report):
     for name in LOOPS:
-        plot = read_plot(
-            folder / f"loops_{name}.raw", ["frequency", "voltage_v", "voltage_i", "current_v", "current_i"]
-        )
-        freq = plot.scale()
-        runs = [plot.vector(vector) for vector in ("voltage_v", "voltage_i", "current_v", "current_i")]
-        loop = measure.tian_loop_gain(*runs)
+        freq, loop = loop_runs(folder, name)
         unity, margin = measure.phase_margin(freq, loop)
         crossings = measure.unity_crossings(freq, loop)
 
@@ -332,8 +346,15 @@ def post_loops(folder, options, report):
         report.figure(f"unity_{name}_mhz", unity / 1e6)
         report.figure(f"dc_gain_{name}_db", measure.value_at_log_frequency(freq, measure.db20(loop), options.dc_hz))
         if len(crossings) > 1:
-            listed = ", ".join(f"{degrees:.1f} deg at {frequency / 1e6:.4g} MHz" for frequency, degrees in crossings)
-            report.note(f"{name} loop crosses unity {len(crossings)} times: {listed}")
+            report.note(f"{name} loop crosses unity {len(crossings)} times: {listed(crossings)}")
+
+    # The shunt is AC-coupled, so its loop rises through unity as well as falling.
+    freq, loop = loop_runs(folder, "shunt")
+    crossings = measure.band_crossings(freq, loop)
+    report.figure("pm_shunt_deg", min(margin for _, margin in crossings))
+    report.figure("unity_shunt_mhz", crossings[-1][0] / 1e6)
+    report.figure("peak_gain_shunt_db", float(np.max(measure.db20(loop))))
+    report.note(f"shunt loop crosses unity {len(crossings)} times: {listed(crossings)}")
 
 
 BENCHES = {
@@ -347,6 +368,8 @@ BENCHES = {
     "startup": post_startup,
     "kick": post_kick,
     "kick_feed": post_kick_feed,
+    "kick_feed100": post_kick_feed100,
+    "supply": post_supply,
     "mismatch": post_mismatch,
     "loops": post_loops,
 }
@@ -378,7 +401,7 @@ def parser():
 
     top = argparse.ArgumentParser(prog="python3 -m pigwide.post", description="Print a bench's figures as 'name = number'.")
     benches = top.add_subparsers(dest="bench", required=True)
-    for name in ("ac", "sparam", "kick", "kick_feed", "mismatch"):
+    for name in ("ac", "sparam", "kick", "kick_feed", "kick_feed100", "supply", "mismatch"):
         benches.add_parser(name, parents=[common])
 
     loops = benches.add_parser("loops", parents=[common])

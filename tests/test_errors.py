@@ -11,6 +11,7 @@ BENCH_ARGUMENTS = {
     "startup": ["--events", "0,1e-6", "--off", "2e-6,3e-6"],
     "kick": [],
     "kick_feed": [],
+    "supply": [],
     "mismatch": [],
     "loops": [],
 }
@@ -23,6 +24,7 @@ RAW_NAMES = {
     "startup": "startup.raw",
     "kick": "kick.raw",
     "kick_feed": "kick_feed.raw",
+    "supply": "supply.raw",
     "mismatch": "mismatch.raw",
     "loops": "loops_m4.raw",
 }
@@ -118,9 +120,3 @@ def test_missing_options(tmp_path, arguments):
     result = run_post(*arguments[:1], "--dir", tmp_path, *arguments[1:])
     assert result.returncode != 0
     assert figures(result.stdout) == {}
-
-
-def test_kick_without_its_admittance_run(tmp_path):
-    run_ngspice("kick_ring.sp", tmp_path)
-    (tmp_path / "kick_ac.raw").unlink()
-    assert_fails_cleanly(run_post("kick", "--dir", tmp_path), "kick_ac.raw", "not found")

@@ -78,7 +78,51 @@ def test_loops_without_a_margin_are_errors(loop, message):
         measure.phase_margin(freq, loop(freq))
 
 
-# The loops bench on two RC loops of known gain
+# AC-coupled loops
+
+
+def band_loop(f):
+    return 300 * (1j * f / 1e3) / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e6) * (1 + 1j * f / 5e6))
+
+
+def band_margins(loop, peak):
+    found = []
+    for low, high in ((1e0, peak), (peak, 1e10)):
+        unity = brentq(lambda f: abs(loop(f)) - 1, low, high)
+        found.append((unity, 180 - abs(np.degrees(np.angle(loop(unity))))))
+    return found
+
+
+def test_band_loop_margins_at_both_crossings():
+    freq = np.logspace(0, 10, 801)
+    crossings = measure.band_crossings(freq, band_loop(freq))
+
+    expected = band_margins(band_loop, 3e4)
+    assert len(crossings) == 2
+    for (unity, margin), (expected_unity, expected_margin) in zip(crossings, expected):
+        assert unity == pytest.approx(expected_unity, rel=2e-3)
+        assert margin == pytest.approx(expected_margin, abs=0.2)
+    # a lead of almost 90 degrees below, a lag of more than 90 degrees above
+    assert crossings[0][1] > 90 > crossings[1][1] > 0
+
+
+@pytest.mark.parametrize(
+    "loop, message",
+    [
+        (lambda f: 0.5 * band_loop(f) / 600, "never reaches unity"),
+        (lambda f: 300 / (1 + 1j * f / 1e6), "start of the sweep"),
+        (lambda f: 300 * (1j * f / 1e3) / (1 + 1j * f / 1e3), "end of the sweep"),
+        (lambda f: -band_loop(f), "not negative feedback"),
+    ],
+    ids=["below-unity", "no-lower-crossing", "no-upper-crossing", "positive-feedback"],
+)
+def test_band_loops_without_a_margin_are_errors(loop, message):
+    freq = np.logspace(0, 10, 401)
+    with pytest.raises(MeasurementError, match=message):
+        measure.band_crossings(freq, loop(freq))
+
+
+# The loops bench on three RC loops of known gain
 
 
 def loop_m4(f):
@@ -92,9 +136,15 @@ def loop_m5(f):
     return 10e-3 * parallel(1e3, 1 / (s * 200e-12)) / (1 + s * 1e3 * 100e-12)
 
 
+def loop_shunt(f):
+    s = 2j * np.pi * f
+    high_pass = 1e3 / (1e3 + 1 / (s * 1.59e-9))
+    return 31.6e-3 * parallel(1e3, 1 / (s * 159e-12)) * high_pass / (1 + s * 1e3 * 7.96e-12)
+
+
 def test_loops_bench_on_known_rc_loops(tmp_path):
     run_ngspice("loops_rc.sp", tmp_path)
-    found, _ = post_figures("loops", "--dir", tmp_path)
+    found, stdout = post_figures("loops", "--dir", tmp_path)
 
     for name, loop in (("m4", loop_m4), ("m5", loop_m5)):
         unity, margin = margin_of(loop)
@@ -103,14 +153,21 @@ def test_loops_bench_on_known_rc_loops(tmp_path):
         assert found[f"dc_gain_{name}_db"] == pytest.approx(measure.db20(loop(1.0)), abs=0.01)
     assert found["pm_m4_deg"] != pytest.approx(found["pm_m5_deg"], abs=1)
 
+    (low, low_margin), (high, high_margin) = band_margins(loop_shunt, 3e5)
+    assert found["pm_shunt_deg"] == pytest.approx(min(low_margin, high_margin), abs=0.05)
+    assert found["unity_shunt_mhz"] == pytest.approx(high / 1e6, rel=1e-3)
+    assert found["peak_gain_shunt_db"] == pytest.approx(np.max(measure.db20(loop_shunt(np.logspace(0, 10, 401)))), abs=0.01)
+    assert "shunt loop crosses unity 2 times" in stdout
+
 
 @pytest.mark.parametrize(
     "replace, message",
     [
         ({".param gm4=31.6m": ".param gm4=0.5m"}, "never falls through unity"),
         ({"g5 a5 0 vb5 0": "g5 0 a5 vb5 0"}, "not negative feedback"),
+        ({"gs as 0 vbs 0": "gs 0 as vbs 0"}, "not negative feedback"),
     ],
-    ids=["m4-below-unity", "m5-positive-feedback"],
+    ids=["m4-below-unity", "m5-positive-feedback", "shunt-positive-feedback"],
 )
 def test_loops_bench_fails_on_a_loop_without_a_margin(tmp_path, replace, message):
     run_ngspice("loops_rc.sp", tmp_path, replace)
@@ -120,10 +177,11 @@ def test_loops_bench_fails_on_a_loop_without_a_margin(tmp_path, replace, message
     assert message in result.stderr
 
 
+@pytest.mark.parametrize("name", ["loops_m5.raw", "loops_shunt.raw"])
 @pytest.mark.parametrize("damage", ["missing", "text", "truncated"])
-def test_loops_bench_fails_on_a_bad_second_raw_file(tmp_path, damage):
+def test_loops_bench_fails_on_a_bad_later_raw_file(tmp_path, damage, name):
     run_ngspice("loops_rc.sp", tmp_path)
-    raw = tmp_path / "loops_m5.raw"
+    raw = tmp_path / name
     if damage == "missing":
         raw.unlink()
     elif damage == "text":
@@ -134,4 +192,4 @@ def test_loops_bench_fails_on_a_bad_second_raw_file(tmp_path, damage):
     result = run_post("loops", "--dir", tmp_path)
     assert result.returncode != 0
     assert figures(result.stdout) == {}
-    assert "loops_m5.raw" in result.stderr
+    assert name in result.stderr

@@ -149,9 +149,23 @@ def test_kick_bench_on_known_rings(tmp_path):
 
     # outn keeps 1 mV peak-to-peak, and outp has decayed by exp(-9) at 900 ns.
     assert found["ring_mv"] == pytest.approx(1.0, rel=2e-3)
-    assert "ring_feed_mv" not in found
-    branch = (2 * np.pi * 1e6 * 10e-12) ** 2 * 200
-    assert found["yre_min_ms"] == pytest.approx(-1.0 + branch * 1e3, rel=1e-6)
+    assert found == {"ring_mv": pytest.approx(1.0, rel=2e-3)}
+
+
+def test_supply_bench_on_a_known_admittance(tmp_path):
+    run_ngspice("kick_ring.sp", tmp_path)
+    found, stdout = post_figures("supply", "--dir", tmp_path)
+
+    # 1 kohm, -2 mS and a series RC of 200 ohm and 10 pF, lowest at 1 MHz
+    def conductance_ms(frequency):
+        omega_c = 2 * np.pi * frequency * 10e-12
+        return 1.0 - 2.0 + 1e3 * omega_c**2 * 200 / (1 + (omega_c * 200) ** 2)
+
+    assert found.pop("yre_min_ms") == pytest.approx(conductance_ms(1e6), rel=1e-6)
+    for label, frequency in (("1m", 1e6), ("5m", 5e6), ("25m", 25e6), ("100m", 100e6)):
+        assert found.pop(f"yre_{label}_ms") == pytest.approx(conductance_ms(frequency), rel=2e-3)
+    assert found == {}
+    assert "lowest supply conductance at 1 MHz" in stdout
 
 
 def test_kick_feed_bench_on_its_own_run(tmp_path):

@@ -20,6 +20,6 @@ tran 10p 1u 0 10p
 write kick_feed.raw v(outp) v(outn)
 ac dec 20 1e5 10e9
 let ysupply = -i(vdd)/v(vdd)
-write kick_ac.raw ysupply
+write supply.raw ysupply
 .endc
 .end

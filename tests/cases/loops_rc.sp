@@ -1,7 +1,9 @@
 * two loops of known gain, each a transconductor and two RC poles, probed as in bench/loops.sp
 * Loop m4: 31.6 mS into 1 kohm || 1.59 nF, then 1 kohm into 100 pF || 100 kohm back to its input.
 * Loop m5: the same with 10 mS and 200 pF, a wider first pole and no load at the input.
-.param gm4=31.6m gm5=10m
+* Loop shunt: 31.6 mS into 1 kohm || 159 pF, then a 1.59 nF series capacitor into 1 kohm
+* (a 100 kHz high-pass), and 1 kohm into 7.96 pF (20 MHz) back to its input.
+.param gm4=31.6m gm5=10m gms=31.6m
 g4 a4 0 vb4 0 {gm4}
 r4a a4 0 1k
 c4a a4 0 1.59n
@@ -19,6 +21,17 @@ r5b b5 cm5 1k
 c5b cm5 0 100p
 vtian5 vb5 cm5 dc 0 ac 0
 itian5 0 vb5 dc 0 ac 0
+gs as 0 vbs 0 {gms}
+rsa as 0 1k
+csa as 0 159p
+es bs 0 as 0 1
+csb bs hs 1.59n
+rsb hs 0 1k
+es2 ds 0 hs 0 1
+rsc ds cms 1k
+csc cms 0 7.96p
+vtians vbs cms dc 0 ac 0
+itians 0 vbs dc 0 ac 0
 .control
 set num_threads=1
 set filetype=binary
@@ -45,5 +58,17 @@ let current_v = v(vb5)
 let current_i = i(vtian5)
 settype notype voltage_v voltage_i current_v current_i
 write loops_m5.raw voltage_v voltage_i current_v current_i
+alter @itian5[acmag] = 0
+alter @vtians[acmag] = 1
+ac dec 40 1 10g
+alter @vtians[acmag] = 0
+alter @itians[acmag] = 1
+ac dec 40 1 10g
+let voltage_v = ac5.v(vbs)
+let voltage_i = ac5.i(vtians)
+let current_v = v(vbs)
+let current_i = i(vtians)
+settype notype voltage_v voltage_i current_v current_i
+write loops_shunt.raw voltage_v voltage_i current_v current_i
 .endc
 .end
