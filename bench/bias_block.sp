@@ -3,10 +3,10 @@ pigwide bias block: start-up and enable of the drawn bias block, loaded by the c
 .include fixture.inc
 
 * fixture.inc instantiates an lna: here the core's schematic biased by the bias block under
-* test, joined as in spice/lna.spice (vb4 to cmcs, vb5 to cmout). vbias reads the bias
+* test, joined as in spice/lna.spice (vb4 and sense to cmcs, vb5 to cmout). vbias reads the bias
 * block's own supply current.
 .subckt lna inp inn outp outn en vdd vss
-xcore inp inn outp outn en vb_cg vb_cs vb_casc cmcs cmcs cmout cmout vdd vss lna_core
+xcore inp inn outp outn en vb_cg vb_cs vb_casc cmcs cmcs cmcs cmout cmout vdd vss lna_core
 vbias vdd vdd_bias 0
 xbias en vb_cg vb_cs vb_casc vdd_bias vss lna_bias
 .ends lna

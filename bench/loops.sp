@@ -1,11 +1,11 @@
-pigwide loops: loop gain of the M4 and M5 self-bias loops by Tian's method
+pigwide loops: loop gain of the M4 and M5 self-bias loops and the shunt loop by Tian's method
 .include ../spice/lna_core.spice
 .include ../spice/lna_bias.spice
 .include loads.inc
 
-* The LNA as in spice/lna.spice, with cmcs and vb4, cmout and vb5 left apart
+* The LNA as in spice/lna.spice, with cmcs, vb4 and sense, and cmout and vb5 left apart
 * for the probes below.
-xcore inp inn outp outn en vb_cg vb_cs vb_casc cmcs vb4 cmout vb5 vdd_lna 0 lna_core
+xcore inp inn outp outn en vb_cg vb_cs vb_casc cmcs vb4 sense cmout vb5 vdd_lna 0 lna_core
 xbias en vb_cg vb_cs vb_casc vdd_lna 0 lna_bias
 cwvbcg vb_cg 0 20f
 cwvbcs vb_cs 0 20f
@@ -26,16 +26,19 @@ xloadn outn mixer_load
 
 * Tian probes. Each voltage source closes its loop at DC, and its current
 * source injects into the same node, the gate side, where the voltage is read.
-* vb4 and vb5 feed only gates, so the sources carry no DC current.
+* vb4 and vb5 feed only gates, so those sources carry no DC current. sense is the source
+* of the shunt's amplifier, whose current passes through vtians.
 vtian4 vb4 cmcs dc 0 ac 0
 itian4 0 vb4 dc 0 ac 0
+vtians sense cmcs dc 0 ac 0
+itians 0 sense dc 0 ac 0
 vtian5 vb5 cmout dc 0 ac 0
 itian5 0 vb5 dc 0 ac 0
 
 .control
 set num_threads=1
 set filetype=binary
-save v(vb4) i(vtian4) v(vb5) i(vtian5)
+save v(vb4) i(vtian4) v(vb5) i(vtian5) v(sense) i(vtians)
 
 * M4 loop, voltage then current injection
 alter @vtian4[acmag] = 1
@@ -63,5 +66,19 @@ let current_v = v(vb5)
 let current_i = i(vtian5)
 settype notype voltage_v voltage_i current_v current_i
 write loops_m5.raw voltage_v voltage_i current_v current_i
+
+* shunt loop, the same way
+alter @itian5[acmag] = 0
+alter @vtians[acmag] = 1
+ac dec 40 1 10g
+alter @vtians[acmag] = 0
+alter @itians[acmag] = 1
+ac dec 40 1 10g
+let voltage_v = ac5.v(sense)
+let voltage_i = ac5.i(vtians)
+let current_v = v(sense)
+let current_i = i(vtians)
+settype notype voltage_v voltage_i current_v current_i
+write loops_shunt.raw voltage_v voltage_i current_v current_i
 .endc
 .end

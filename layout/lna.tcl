@@ -73,6 +73,12 @@ R m5 11.5 39.3 13.5 189.7
 R m5 -25.5 187.7 13.5 189.7
 via4 -24.5 188.7
 
+# sense (m4 pad between XMC and XMCR) to the RL2 centre (m4 pad on the shunt's strap)
+via4 -74.91 184.67
+R m5 -75.91 183.67 -73.91 193.0
+R m5 -75.91 191.0 -44.805 193.0
+via4 -45.805 192.0
+
 # cmout (m3 bar at y 111.745) to vb5 (m3 pad on the core's top edge)
 via3 100.0 111.745
 via4 100.0 111.745

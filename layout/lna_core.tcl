@@ -10,9 +10,20 @@ set size(XM4)  {580  0.18 29 2}
 set size(XM5)  {108  0.25 12 1}
 set size(XM6)  {216  0.15 12 1}
 set size(XMEN) {4    0.15 1  1}
-# MOS decoupling, both halves together: XDC1..4 of lna_cs (NMOS) and of lna_out (PMOS)
+# MOS decoupling, both halves together: XDC1..4 of lna_cs (XDCN, PMOS with its n-well on vss)
+# and of lna_out (XDCP)
 set size(XDCN) {576  3    24 4}
 set size(XDCP) {576  3    24 4}
+# the shunt, one block on the P side
+set size(XMS)  {108  0.3  12 1}
+set size(XMC)  {96   0.3  8  1}
+set size(XMCR) {8    0.3  1  1}
+set size(XMNR) {4.5  0.3  1  1}
+set size(XML)  {50   0.5  5  1}
+set size(XMPR) {20   0.5  2  1}
+set size(XMPC) {8    0.5  1  1}
+set size(XCP)  {10   10   1  1}
+set size(XCC)  {160  20   8  1}
 # res_high_po: w l, and the number of parallel units in one half
 set size(XRL1) {5.73 3.0   1}
 set size(XRL2) {5.73 1.95  2}
@@ -21,12 +32,18 @@ set size(XRB1) {0.35 160   1}
 set size(XRB2) {0.35 160   1}
 set size(XRB4) {0.35 160   1}
 set size(XRB5) {0.35 537   1}
+set size(XRBS) {0.35 537   1}
+set size(XRCG) {0.35 537   1}
+set size(XRL)  {0.35 10    1}
+# the ten units in series with the RL2 centre decoupling, in one row on the axis
+set size(XRZ)  {5.73 0.52  10}
 # cap_mim_m3_1: w l (drawn as an n x n array of equal units of 30 um or less)
 set size(XC1)  {75 75}
 set size(XC2)  {16 16}
 set size(XC4)  {86 86}
 set size(XC5)  {32 32}
 set size(XCX)  {20 20}
+set size(XCS)  {39 39}
 
 # the first two entries are lengths: keep them real, so that no division truncates
 foreach name [array names size] {
@@ -213,13 +230,23 @@ proc mos_row {model L wf units nets xc yb {tags c}} {
         }
         R m1 [expr {$x0 - 0.25}] [expr {$y0 - 0.25}] [expr {$x1 + 0.25}] [expr {$y1 + 0.25}]
     }
-    if {![info exists railed]} {
-        # the ring reaches vss at the axis, through a stack on its lower side
+    if {![info exists railed] && $xc == 0} {
+        # the ring reaches vss at the axis, through a stack on its lower side (a row off the
+        # axis shares its ring with a railed neighbour)
         V 1 -0.4 [expr {$ry0 - 0.13}] 0.4 [expr {$ry0 + 0.13}]
         V 2 -0.4 [expr {$ry0 - 0.14}] 0.4 [expr {$ry0 + 0.14}]
         track vss -0.5 0.5 [expr {$ry0 - 0.3}] [expr {$ry0 + 0.3}]
     }
+    set ::ring [list $rx0 $ry0 $rx1 $ry1]
     return [expr {$ry1 + 0.5}]
+}
+
+# the ring's width of a row of units, as mos_row draws it
+proc row_width {L units} {
+    set p [expr {max($L, 0.19) + 0.29}]
+    set tot -0.8
+    foreach u $units { set tot [expr {$tot + [lindex $u 1] * $p + 0.29 + 0.8}] }
+    return [expr {$tot + 2.4}]
 }
 
 # ---- resistor rows -------------------------------------------------------------------------
@@ -358,20 +385,52 @@ proc rb_row {pairs yb} {
     return [expr {$ty + 0.5}]
 }
 
+# A lone resistor as n stripes (n even, so that both ends are on top), a dummy at each side
+# shorted to the end beside it. xr is the right end's stripe and yb the stripes' lower end; the
+# ends come up on m2 to m3 tracks at the returned y.
+proc snake {w l n xr yb left right tags} {
+    set pitch [expr {$w + 0.48}]
+    set s [expr {$l / $n}]
+    set nx [expr {$n + 2}]
+    set xc [expr {$xr - ($n - 1) * $pitch / 2}]
+    set yc [expr {$yb + $s / 2}]
+    put [res_dev $w] r[incr ::nunit] $xc $yc l $s nx $nx guard 0
+    set X {}
+    for {set i 0} {$i < $nx} {incr i} { lappend X [expr {$xc + ($i - ($nx - 1) / 2.0) * $pitch}] }
+    for {set i 1} {$i < $n} {incr i} { rbridge $X $i $yc $s [expr {$i % 2 ? -1 : 1}] }
+    set top [expr {$yc + $s / 2}]
+    set ty [expr {$top + 2.6}]
+    foreach ends [list [list 0 1 $left] [list $n [expr {$n + 1}] $right]] {
+        lassign $ends a b net
+        foreach i [list $a $b] {
+            set x [lindex $X $i]
+            if {$i in [list 0 [expr {$nx - 1}]]} { R m1 [expr {$x - 0.125}] $yb [expr {$x + 0.125}] $top }
+            V 1 [expr {$x - 0.13}] [expr {$top + 0.3}] [expr {$x + 0.13}] [expr {$top + 1.7}]
+            R m2 [expr {$x - 0.18}] [expr {$top + 0.25}] [expr {$x + 0.18}] [expr {$ty + 0.44}]
+            V 2 [expr {$x - 0.14}] [expr {$ty + 0.06}] [expr {$x + 0.14}] [expr {$ty + 0.44}]
+        }
+        track $net [expr {min([lindex $X $a], [lindex $X $b]) - 0.3}] [expr {max([lindex $X $a], [lindex $X $b]) + 0.3}] \
+            $ty [expr {$ty + 0.5}] $tags
+    }
+    return $ty
+}
+
 # ---- MIM capacitors ------------------------------------------------------------------------
-# An n x n array of equal units, x0 its left edge and yb its lower edge, mirrored (the N half's)
-# or not. The bottom plates are joined on m3 over the whole array; the top plates are joined by
-# an m4 bar under it, over it with side "top", or not at all with side "none".
-# Returns {x0 x1 bar_x0 bar_x1}.
-proc mim {w l x0 yb mirror {side bottom}} {
+# An n x n array of equal units (or the same units in one row), x0 its left edge and yb its
+# lower edge, mirrored (the N half's) or not. The bottom plates are joined on m3 over the whole
+# array; the top plates are joined by an m4 bar under it, over it with side "top", or not at all
+# with side "none". Returns {x0 x1 bar_x0 bar_x1}.
+proc mim {w l x0 yb mirror {side bottom} {one_row 0}} {
     set n [expr {int(ceil(max($w, $l) / 30.0))}]
     set uw [g [expr {$w / $n}]]; set ul [g [expr {$l / $n}]]
-    set W [expr {$n * ($uw + 3.06) - 1.2}]
-    set H [expr {$n * ($ul + 1.6)}]
+    set ny [expr {$one_row ? 1 : $n}]
+    set nx [expr {$n * $n / $ny}]
+    set W [expr {$nx * ($uw + 3.06) - 1.2}]
+    set H [expr {$ny * ($ul + 1.6)}]
     put cap_mim_m3_1 c[incr ::nunit] [expr {$x0 + $W / 2}] [expr {$yb + $H / 2}] {*}[expr {$mirror ? "mirror" : ""}] \
-        w $uw l $ul nx $n ny $n
+        w $uw l $ul nx $nx ny $ny
     R m3 $x0 [expr {$yb + 0.6}] [expr {$x0 + $W}] [expr {$yb + $H - 0.6}]
-    for {set c 0} {$c < $n} {incr c} {
+    for {set c 0} {$c < $nx} {incr c} {
         # the centre of column c's plate, where its top plate comes down
         set cx [expr {$x0 + ($mirror ? 1.66 : 0.2) + $uw / 2 + $c * ($uw + 3.06)}]
         if {$side eq "top"} {
@@ -462,10 +521,21 @@ proc decap_rows {name model nets yb x_in} {
     }
     return [list $xout $y]
 }
-# clear of the rows of pairs and of the channels (which reach x = 46.25)
-lassign [decap_rows XDCN nfet_01v8 {x {D vss S vss G cmcs}} $ynmos [expr {max($xmax, 46.25) + 3}]] x_side ytop
+# clear of the rows of pairs and of the channels (which reach x = 46.25). The n-wells of the RL2
+# centre decoupling are on vss, with the rest of these PMOS, which keeps them in accumulation.
+set x_in [expr {max($xmax, 46.25) + 3}]
+lassign [decap_rows XDCN pfet_01v8 {x {D vss S vss G cmcs_dc}} $ynmos $x_in] x_side ytop
+
+# XRZ on the axis between the decoupling rows, its cmcs_dc track on the level of their upper gate
+# tracks, which it joins across the axis
+set ygate -1e9
+foreach t $tracks(cmcs_dc) { set ygate [expr {max($ygate, [lindex $t 2])}] }
+lassign $size(XRZ) w l count
+set units [concat d [lrepeat $count p] d]
+set yxrz [res_row $w $l $units {p {T cmcs B cmcs_dc}} [expr {$ygate - 0.8}] side]
+
 # the load rows' tracks run out to the side channels, so they stay above the decoupling rows
-set y [expr {max($y, $ytop - $gap)}]
+set y [expr {max($y, $ytop - $gap, $yxrz - $gap)}]
 
 set y [load_row XRO {outp outn} cmout [expr {$y + $gap}] {c rl}]
 
@@ -477,6 +547,7 @@ lassign $size(XMEN) W L nf
 set y [mos_row pfet_01v8 $L [expr {double($W) / $nf}] [list [list x $nf]] {x {D cmcs S vdd G en}} 0 [expr {$y + $gap}]]
 lassign [decap_rows XDCP pfet_01v8 {x {D vdd S vdd G cmout}} $ypmos [expr {max($xmax, 46.25) + 3}]] xout ytop
 set x_side [expr {max($x_side, $xout)}]
+set yshunt $ytop
 set y [expr {max($y, $ytop - $gap)}]
 
 set y [load_row XRL2 {csp csn} cmcs [expr {$y + $gap}] {c rl}]
@@ -593,6 +664,180 @@ foreach s {-1 1} h {p n} o {n p} {
     }
 }
 
+# ---- the shunt ---------------------------------------------------------------------------------
+# Its MOS rows fill the strip between the cmout decoupling and RL1's vdd track, the sink XMS
+# innermost on a strap to the RL2 centre. XCS lies above that vdd track, and the slow parts (XRBS,
+# XRCG and XCC) lie under the decoupling rows.
+
+# the tracks of a net drawn with a tag, as {x0 x1 y0 y1}, lowest first
+proc tracks_of {net tag} {
+    set found {}
+    foreach t $::tracks($net) { if {$tag in [lindex $t 4]} { lappend found [lrange $t 0 3] } }
+    return [lsort -real -index 2 $found]
+}
+lassign [lindex [tracks_of vdd rl] 0] - - yvdd0 yvdd1
+
+# MOS rows from the sink outwards, each replica beside its main device. Neighbours of a kind
+# share their ring, so the NMOS rings reach vss through the sink's and the PMOS wells are one.
+set rx [expr {-($x_in - 4.75)}]
+foreach {row model space dummies parts} {
+    XMS  nfet_01v8 0   1 {XMS {D cmcs S vss G gs}}
+    XMC  nfet_01v8 0   1 {XMC {D x S sense G gc}}
+    XMCR nfet_01v8 0   1 {XMCR {D gr S sense G gr}}
+    XMPC pfet_01v8 2.5 1 {XMPC {D gr S vdd G gp}}
+    XML  pfet_01v8 0   1 {XML {D x S vdd G gp} XMPR {D gp S vdd G gp}}
+    XCP  pfet_01v8 0   0 {XCP {D vdd S vdd G gp}}
+    XMNR nfet_01v8 2.5 0 {XMNR {D gp S vss G vb_cg}}
+} {
+    set units {}
+    foreach {name pins} $parts { lappend units [list $name [lindex $size($name) 2]] }
+    if {$dummies} { set units [concat {{d 1}} $units {{d 1}}] }
+    lassign $size($row) W L nf
+    set rx [expr {$rx - $space}]
+    set width [row_width $L $units]
+    set xmid($row) [expr {$rx - $width / 2}]
+    set top [mos_row $model $L [expr {$W / $nf}] $units $parts $xmid($row) $yshunt $row]
+    if {$top > $yvdd0 + 1.1} { error "the shunt's $row row reaches RL1's vdd track" }
+    set rings($row) $::ring
+    set rx [expr {$rx - $width}]
+}
+
+# sink drain: a strap to the RL2 centre track, and a pad there for the sense join of the top cell
+lassign [lindex [tracks_of cmcs XMS] 0] x0 x1 y0 y1
+lassign [lindex [tracks_of gs XMS] 0] gx0 gx1 gy0 gy1
+set xstrap [expr {-(abs($chan(csp)) + 1.5)}]
+R m3 $x0 $y0 $xstrap $y1
+R m3 [expr {$gx1 + 0.5}] $y1 $xstrap [expr {$yvdd0 - 1.0}]
+set xgs [expr {-($x_in - 6.75)}]
+set xpad [expr {$chan(g1p) - 1.2}]
+R m4 [expr {$xgs + 1.1}] [expr {$y0 + 0.1}] $xpad [expr {$yvdd0 - 1.1}]
+V 3 [expr {$xgs + 1.3}] [expr {$y0 + 0.2}] [expr {$xpad - 0.2}] [expr {$yvdd0 - 1.2}]
+
+# XCS in one row above RL1's vdd track, its top plates (gs) joined over it and brought round its
+# inner end to the sink gate
+lassign $size(XCS) w l
+set n [expr {int(ceil(max($w, $l) / 30.0))}]
+set width [expr {$n * $n * ([g [expr {$w / $n}]] + 3.06) - 1.2}]
+set xcs_height [expr {[g [expr {$l / $n}]] + 1.6}]
+set ycs [expr {$yvdd1 + 1.2}]
+if {$ycs + $xcs_height - 0.3 > $ymim - 12.3} { error "XCS reaches the tracks under the MIM row" }
+lassign [mim $w $l [expr {$xgs - 1.4 - $width}] $ycs 0 top 1] - - bx0 bx1
+set ycs_bar [expr {$ycs + $xcs_height + 0.4}]
+R m4 [expr {$bx1 - 0.5}] $ycs_bar [expr {$xgs + 0.4}] [expr {$ycs_bar + 1.4}]
+R m4 [expr {$xgs - 0.4}] [expr {$gy0 + 0.1}] [expr {$xgs + 0.4}] [expr {$ycs_bar + 1.4}]
+R m4 [expr {$gx1 - 1.0}] [expr {$gy0 + 0.1}] [expr {$xgs + 0.4}] [expr {$gy1 - 0.1}]
+V 3 [expr {$gx1 - 0.85}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.15}] [expr {$gy1 - 0.2}]
+
+# x: each drain comes up on m4 to an m3 tongue under the XCS bottom plate
+proc tongue {x ytrack} {
+    global yvdd1 ycs
+    R m3 [expr {$x - 0.4}] [expr {$yvdd1 + 0.35}] [expr {$x + 0.4}] [expr {$ycs + 1.0}]
+    V 3 [expr {$x - 0.2}] [expr {$yvdd1 + 0.55}] [expr {$x + 0.2}] [expr {$yvdd1 + 0.95}]
+    R m4 [expr {$x - 0.3}] [expr {$ytrack - 0.3}] [expr {$x + 0.3}] [expr {$yvdd1 + 1.05}]
+    V 3 [expr {$x - 0.2}] [expr {$ytrack - 0.2}] [expr {$x + 0.2}] [expr {$ytrack + 0.2}]
+}
+foreach row {XMC XML} {
+    lassign [lindex [tracks_of x $row] 0] x0 x1 y0 y1
+    tongue [expr {$x1 - 0.5}] [expr {($y0 + $y1) / 2}]
+}
+
+# XRL beyond the outermost row: vdd from RL1's track above, x from its lower end
+lassign $size(XRL) w l
+set xrl [expr {([lindex $rings(XMNR) 0] - $x_side) / 2}]
+set yrl [expr {$yvdd0 - 7.8}]
+put [res_dev $w] r[incr nunit] $xrl $yrl l $l nx 1 guard 0
+set top [expr {$yrl + $l / 2}]
+set bot [expr {$yrl - $l / 2}]
+V 1 [expr {$xrl - 0.13}] [expr {$top + 0.3}] [expr {$xrl + 0.13}] [expr {$top + 1.7}]
+R m2 [expr {$xrl - 0.18}] [expr {$top + 0.25}] [expr {$xrl + 0.18}] [expr {$yvdd1 - 0.05}]
+V 2 [expr {$xrl - 0.14}] [expr {$yvdd0 + 0.1}] [expr {$xrl + 0.14}] [expr {$yvdd1 - 0.1}]
+V 1 [expr {$xrl - 0.13}] [expr {$bot - 1.7}] [expr {$xrl + 0.13}] [expr {$bot - 0.3}]
+V 2 [expr {$xrl - 0.14}] [expr {$bot - 1.64}] [expr {$xrl + 0.14}] [expr {$bot - 0.36}]
+tongue $xrl [expr {$bot - 1.0}]
+
+# gp: the PMOS gates, the XMPR drain and the XMNR drain, on m3 across the ring gaps
+lassign [tracks_of gp XML] drain gate
+lassign $drain x0 x1 y0 y1
+lassign $gate tx0 tx1 ty0 ty1
+R m3 $x0 $y1 $x1 $ty0
+lassign [lindex [tracks_of gp XMPC] 0] x0 x1 y0 y1
+R m3 $tx1 [expr {max($y0, $ty0)}] $x0 [expr {min($y1, $ty1)}]
+lassign [lindex [tracks_of gp XCP] 0] cx0 cx1 cy0 cy1
+R m3 $cx1 $cy0 $tx0 $cy1
+lassign [lindex [tracks_of gp XMNR] 0] x0 x1 y0 y1
+set xv [expr {[lindex $rings(XCP) 0] - 1.15}]
+R m3 $x1 $y0 [expr {$xv + 0.25}] $y1
+R m3 [expr {$xv - 0.25}] $y0 [expr {$xv + 0.25}] $cy1
+R m3 [expr {$xv - 0.25}] $cy0 $cx0 $cy1
+
+# vdd for the PMOS rows, from RL1's track down to their source rail
+lassign [lindex [tracks_of vdd XCP] 0] - - y0 y1
+set x $xmid(XCP)
+R m4 [expr {$x - 0.5}] [expr {$y0 + 0.1}] [expr {$x + 0.5}] [expr {$yvdd1 - 0.1}]
+V 3 [expr {$x - 0.4}] [expr {$y0 + 0.2}] [expr {$x + 0.4}] [expr {$y1 - 0.2}]
+V 3 [expr {$x - 0.4}] [expr {$yvdd0 + 0.2}] [expr {$x + 0.4}] [expr {$yvdd1 - 0.2}]
+
+# sense: the two sources joined, with the port's pad over the ring between them
+lassign [lindex [tracks_of sense XMC] 0] x0 x1 y0 y1
+lassign [lindex [tracks_of sense XMCR] 0] rx0 rx1
+R m3 $rx1 $y0 $x0 $y1
+set x [lindex $rings(XMC) 0]
+R m4 [expr {$x - 1.0}] [expr {$y0 + 0.1}] [expr {$x + 1.0}] [expr {$y1 - 0.1}]
+V 3 [expr {$x - 0.8}] [expr {$y0 + 0.2}] [expr {$x + 0.8}] [expr {$y1 - 0.2}]
+label_at sense m4 [expr {$x - 0.5}] [expr {$y0 + 0.5}] [expr {$x + 0.5}] [expr {$y1 - 0.5}]
+
+# gr: the replica's gate and drain, the XMPC drain beside it
+lassign [tracks_of gr XMCR] drain gate
+lassign $drain x0 x1 y0 y1
+R m3 [lindex $gate 0] $y1 [lindex $gate 1] [lindex $gate 2]
+lassign [lindex [tracks_of gr XMPC] 0] px0 px1
+R m3 $px1 $y0 $x0 $y1
+set xgr [expr {($x0 + $x1) / 2}]
+set ygr [expr {($y0 + $y1) / 2}]
+
+# slow parts under the decoupling rows: XRBS under the sink, XRCG beside it, XCC outside them;
+# the resistors in even counts of stripes of 30 um or less
+lassign $size(XRBS) w l
+set n 2
+while {$l / $n > 30} { incr n 2 }
+set xgsd [expr {$gx1 - 0.6}]
+lassign [lindex [tracks_of gc XMC] 0] x0 x1 y0 y1
+set xgc [expr {$x0 - 0.55}]
+set ysnake 4.5
+set ty [snake $w $l $n [expr {$xgsd - 0.25}] $ysnake vb_cg gs shunt]
+set xrcg [expr {$xgc - 0.55}]
+snake $w [lindex $size(XRCG) 1] $n $xrcg $ysnake gr gc shunt
+set xleft [expr {$xrcg - ($n - 1) * ($w + 0.48)}]
+lassign $size(XCC) W L nf
+set units [list [list XCC $nf]]
+set width [row_width $L $units]
+mos_row nfet_01v8 $L [expr {$W / $nf}] $units {XCC {D vss S vss G gc}} [expr {$xleft - 4.5 - $width / 2}] 3 XCC
+
+# gs down from the sink gate to XRBS
+R m4 [expr {$xgsd - 0.4}] [expr {$ty + 0.05}] [expr {$xgsd + 0.4}] [expr {$gy1 - 0.1}]
+V 3 [expr {$xgsd - 0.2}] [expr {$ty + 0.05}] [expr {$xgsd + 0.2}] [expr {$ty + 0.45}]
+
+# vb_cg: XRBS's other end up to the line from the gate resistors
+lassign [lindex [tracks_of vb_cg c] 0] - - vy0 vy1
+lassign [lindex [tracks_of vb_cg shunt] 0] vx0 vx1
+R m3 [expr {$vx0 + 0.3}] $ty [expr {$vx0 + 0.8}] $vy1
+
+# gc: from XMC's gate down to XRCG and on to the XCC gate
+lassign [lindex [tracks_of gc XCC] 0] cx0 cx1 cy0 cy1
+R m3 $cx1 $cy0 [expr {$xgc + 0.35}] $cy1
+R m4 [expr {$xgc - 0.3}] [expr {$y0 + 0.1}] [expr {$x0 + 0.8}] [expr {$y1 - 0.1}]
+V 3 [expr {$x0 + 0.1}] [expr {$y0 + 0.2}] [expr {$x0 + 0.7}] [expr {$y1 - 0.2}]
+R m4 [expr {$xgc - 0.3}] [expr {$cy0 + 0.1}] [expr {$xgc + 0.3}] [expr {$y1 - 0.1}]
+V 3 [expr {$xgc - 0.2}] [expr {$ty + 0.05}] [expr {$xgc + 0.2}] [expr {$ty + 0.45}]
+V 3 [expr {$xgc - 0.2}] [expr {$cy0 + 0.2}] [expr {$xgc + 0.2}] [expr {$cy1 - 0.2}]
+
+# gr: down beside gc, then over to XRCG's left end
+R m4 [expr {$xgr - 0.3}] [expr {$ty + 1.5}] [expr {$xgr + 0.3}] [expr {$ygr + 0.3}]
+V 3 [expr {$xgr - 0.2}] [expr {$ygr - 0.2}] [expr {$xgr + 0.2}] [expr {$ygr + 0.2}]
+R m4 [expr {$xleft - 0.3}] [expr {$ty + 1.5}] [expr {$xgr + 0.3}] [expr {$ty + 2.1}]
+R m4 [expr {$xleft - 0.3}] [expr {$ty + 0.05}] [expr {$xleft + 0.3}] [expr {$ty + 2.1}]
+V 3 [expr {$xleft - 0.2}] [expr {$ty + 0.05}] [expr {$xleft + 0.2}] [expr {$ty + 0.45}]
+
 # ---- channels -------------------------------------------------------------------------------
 channel vss 0 2
 foreach s {-1 1} h {p n} {
@@ -609,10 +854,17 @@ foreach s {-1 1} h {p n} {
     foreach net [list g2$h in$h g4$h g1$h] { channel $net $chan($net) 1.5 }
     # beside the decoupling rows
     channel vss [expr {$s * ($x_side + 1)}] 2 side
-    channel cmcs [expr {$s * ($x_side + 4)}] 1.5 {side rl}
+    channel cmcs_dc [expr {$s * ($x_side + 4)}] 1.5 side
+    channel cmcs_dc [expr {$s * ($x_in - 4.25)}] 1.5 side
     channel vdd [expr {$s * ($x_side + 7)}] 2 {side rl}
     channel cmout [expr {$s * ($x_side + 10)}] 1.5 {side rl}
 }
+
+# the shunt's own: vss for the sink beside it, and for XCC and XMNR beside the decoupling; vb_cg
+# up to XMNR
+channel vss [expr {-($x_in - 7.25)}] 3 {side XMS}
+channel vss [expr {-($x_side + 1)}] 2 {XCC XMNR}
+channel vb_cg $xmid(XMNR) 1.5 {c XMNR}
 
 # ---- ports -----------------------------------------------------------------------------------
 proc label_track {net layer} {

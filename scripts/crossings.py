@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["ac", "noise", "sparam", "kick", "kick_feed"]
+BENCHES = ["ac", "noise", "sparam", "kick", "kick_feed", "kick_feed100", "supply", "loops"]
 COLUMNS = [
     ("gain", "gain (dB)"),
     ("f_high", "f_high (GHz)"),
@@ -21,7 +21,10 @@ COLUMNS = [
     ("k", "K min"),
     ("ringing", "ring_mv (mV)"),
     ("ringing_feed", "ring_feed_mv (mV)"),
+    ("ringing_feed100", "ring_feed100_mv (mV)"),
     ("supply_conductance", "supply conductance (mS)"),
+    ("pm_m4", "M4 loop margin (deg)"),
+    ("pm_shunt", "shunt loop margin (deg)"),
 ]
 
 ROW_LINE = re.compile(

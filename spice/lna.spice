@@ -3,6 +3,6 @@
 .include lna_bias.spice
 
 .subckt lna inp inn outp outn en vdd vss
-xcore inp inn outp outn en vb_cg vb_cs vb_casc cmcs cmcs cmout cmout vdd vss lna_core
+xcore inp inn outp outn en vb_cg vb_cs vb_casc cmcs cmcs cmcs cmout cmout vdd vss lna_core
 xbias en vb_cg vb_cs vb_casc vdd vss lna_bias
 .ends lna

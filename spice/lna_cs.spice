@@ -38,13 +38,26 @@ XRL2N2 csn cmcs vss sky130_fd_pr__res_high_po w=5.73 l=1.95
 * RL2 centre to vss, about 60 pF so the CS pair sees RL2 in common mode too.
 * It returns to vss, not vdd, so that M4's current from supply ripple is drawn
 * from the pin instead of raising csp and csn against the M6 sources.
-* L = 3 with 24 um fingers gives 96 gate stripes a node, which keeps the
-* extracted core quick in transient. Channel and poly resistance stay a few ohm,
-* and no diffusion lies more than 15 um from the ring.
-XDC1 vss cmcs vss vss sky130_fd_pr__nfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
-XDC2 vss cmcs vss vss sky130_fd_pr__nfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
-XDC3 vss cmcs vss vss sky130_fd_pr__nfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
-XDC4 vss cmcs vss vss sky130_fd_pr__nfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
+* Accumulation-mode PMOS (n-well on vss), which keeps its capacitance at
+* slow_cold, where the centre sits near 0.52 V, under an NMOS threshold.
+* L = 3 with 24 um fingers keeps the extracted core quick in transient.
+XDC1 vss cmcs_dc vss vss sky130_fd_pr__pfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
+XDC2 vss cmcs_dc vss vss sky130_fd_pr__pfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
+XDC3 vss cmcs_dc vss vss sky130_fd_pr__pfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
+XDC4 vss cmcs_dc vss vss sky130_fd_pr__pfet_01v8 W=576 L=3 nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54
+
+* 10 ohm in series with the decoupling damps the shunt loop, whose gain has rolled
+* off by its crossover near 400 MHz: without it the margin is about 20 degrees
+XRZ1 cmcs cmcs_dc vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRZ2 cmcs cmcs_dc vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRZ3 cmcs cmcs_dc vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRZ4 cmcs cmcs_dc vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRZ5 cmcs cmcs_dc vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRZ6 cmcs cmcs_dc vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRZ7 cmcs cmcs_dc vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRZ8 cmcs cmcs_dc vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRZ9 cmcs cmcs_dc vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRZ10 cmcs cmcs_dc vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 
 * power-down, holds the centre at vdd so M4, and M6 through csp and csn, carry no current
 XMEN cmcs en vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

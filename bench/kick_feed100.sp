@@ -1,0 +1,28 @@
+pigwide kick_feed100: ringing after the kick bench's kicks through a 100 nH, 1 ohm supply feed
+.include ../spice/lna.spice
+.include fixture.inc
+
+vsupply supply 0 dc {vdd} ac 1
+venable enable 0 dc {vdd}
+vsource source 0 dc 0
+vcm ctap 0 dc 0
+xbalun source ctap inp inn balun
+xloadp outp mixer_load
+xloadn outn mixer_load
+
+* 1 pC into the supply pin, 0.1 pC into the input pin
+ikick_supply 0 vdd_lna dc 0 pulse(0 10m 10n 10p 10p 100p)
+ikick_input 0 inp dc 0 pulse(0 1m 20n 10p 10p 100p)
+
+.control
+set num_threads=1
+set filetype=binary
+save v(outp) v(outn)
+
+* a long bond and board trace, or a regulator with little bandwidth
+alter lfeed = 100n
+alter rfeed = 1
+tran 20p 600n 0 20p
+write kick_feed100.raw v(outp) v(outn)
+.endc
+.end
