@@ -30,7 +30,9 @@ Block diagram
                     inn -- the other half, a mirror image, gives cgn, csn and outn
                     en ---> lna_bias  constant gm, start-up --> vb_cg, vb_cs, vb_casc
 
-lna_cg, lna_cs and lna_out form the core cell lna_core. The bias block
+lna_cg, lna_cs, lna_out and lna_shunt form the core cell lna_core. lna_shunt
+is an active shunt that holds the common-source pair's common mode, so that
+the supply pin is a positive conductance at every frequency. The bias block
 lna_bias also holds the damped supply decoupling (about 10 ohm in series with
 110 pF).
 
@@ -84,8 +86,9 @@ Operating conditions
        0.9999, winding Q of 200 at 40 MHz)
    * - Load
      - 0.5 pF and 2 kohm (AC-coupled) on each output
-   * - Supply feed
-     - up to 10 nH and 0.5 ohm (kick_feed bench)
+   * - Supply network
+     - any passive network with no resonance of over 50 ohm below 300 kHz
+       (see Supply below)
 
 Performance
 -----------
@@ -101,8 +104,8 @@ the specification are the specification's, and the others are the design's own.
 .. include:: datasheet_rows.rst
 
 The bias holds every transconductance rather than every current, so the
-supply current follows the mobility. It is highest at fast_cold (44 mW) and
-lowest at slow_cold (18.6 mW). The specification sets the 36 mW limit at tt
+supply current follows the mobility. It is highest at fast_cold (44.1 mW) and
+lowest at slow_cold (18.7 mW), from the startup bench's current once started. The specification sets the 36 mW limit at tt
 alone, and the supply feed should be sized for the fast corners.
 
 Gain and NF at each corner are in the first figure below, and the differential
@@ -112,12 +115,49 @@ S11 in the second, from the ac, noise and sparam benches on the extracted LNA.
 
 .. image:: s11_corners.png
 
+Supply
+------
+
+The real part of the supply pin's admittance is positive from 1 MHz to 5 GHz
+at every corner, +21.8 mS at least (fast_cold, near 20 MHz), and +19.1 mS at
+least in each of 30 mismatch samples at tt. Below about 300 kHz, where the M4
+bias loop and the shunt hand the common mode over to each other, it is
+negative, down to -20 mS at 100 kHz (fast_cold) and -15 mS at tt. A supply
+network is therefore stable with the LNA if its resonances lie above 300 kHz,
+or if its impedance below 300 kHz stays under 50 ohm, which an ordinary
+regulator output and its decoupling meet. The figure below is from the supply
+bench on the extracted LNA at every corner (``make plots``).
+
+.. image:: supply_corners.png
+
+These supply networks were also run in transient. Each kicks vdd with 1 pC and
+the input with 0.1 pC and reads the outputs over the last 100 ns of 600 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed
+     - Bench
+     - Ringing, worst of five corners
+   * - 1 nH, 0.2 ohm
+     - kick
+     - 0.0068 mV (fast_hot)
+   * - 10 nH, 0.5 ohm
+     - kick_feed
+     - 0.0068 mV (fast_hot)
+   * - 100 nH, 1 ohm
+     - kick_feed100
+     - 0.0058 mV (fast_hot)
+
 Linearity over frequency and level
 ----------------------------------
 
 IIP3 is held to the specification only at tt for tones at 450 and 460 MHz.
 The sweeps below cover every corner and the band. They take too long for CI
-and are made by ``make sweeps``, which writes the table.
+and are made by ``make sweeps``, which writes the table. They were made before
+the shunt, which lowered the output stage's current by about 20%. The sign-off
+run's IIP3 at tt is now -8.1 dBm against -6.6 dBm in the sweeps, so the figures
+below read about 1.5 dB high until ``make sweeps`` is run again.
 
 IIP3 is lowest at slow_cold, where it falls under the -12 dBm of the
 specification's tt row (-13.2 dBm at 100 MHz, -11.9 dBm at 450 MHz). There
@@ -135,17 +175,18 @@ from the design's equations (``doc/design.rst``, Model). Its parameters come
 from operating-point, AC and noise runs of the extracted netlist at each
 corner, made by the model bench. At 500 MHz its NF is within 0.11 dB of
 ``.noise`` at every corner (model_nf in the table above). Against the noise
-bench's curves it is within 0.17 dB from 40 to 500 MHz at every corner, and
+bench's curves (compared before the shunt was added) it is within 0.17 dB
+from 40 to 500 MHz at every corner, and
 reads 0.04 to 0.39 dB high at 1 GHz (worst at slow_hot), because it takes the
 node admittances at 500 MHz as a conductance and a capacitance.
 
 The first figure below sweeps RL1 against A Rs at tt. The model's NF at
-500 MHz follows the simulated points within 0.015 dB. The second compares the
+500 MHz follows the simulated points within 0.012 dB. The second compares the
 LNA with the usual common-gate, common-source LNA of the same supply current,
 in which M2 alone must match the source (gm2 = 1/Rs, 2.5 mA a side against
 0.36 mA here) and the common-source pair keeps about two thirds of its
-current. At 500 MHz the model gives the unboosted LNA 4.22 dB against 2.93 dB
-at tt, and 5.58 dB against 3.67 dB at slow_hot.
+current. At 500 MHz the model gives the unboosted LNA 4.12 dB against 2.94 dB
+at tt (``make plots``).
 
 .. image:: model_balance.png
 
@@ -158,7 +199,8 @@ The whole LNA is drawn. The core and the bias block are each drawn by a
 script with the kit's Magic device generators, and the top cell joins them
 with the bias lines, the two self-bias loops, the supply straps and the pins.
 The whole LNA is 560 by 507 um (284,100 um2, lna.area_um2), of which the core
-is 551 by 334 um (184,200 um2) and the bias block 335 by 131 um (44,000 um2).
+is 551 by 334 um (184,200 um2, with the shunt inside the same outline) and the
+bias block 335 by 131 um (44,000 um2).
 Each of the three cells passes Magic and KLayout DRC with no error and netgen
 LVS (``signoff/lna_top.toml``, ``signoff/lna_core.toml`` and
 ``signoff/lna_bias.toml``). The pins are labelled on the top cell's metal:
@@ -172,10 +214,8 @@ Open items
 
 These figures are open and listed in ``signoff/pending``:
 
-- The real part of the supply pin's admittance is negative below about
-  50 MHz. No supply network with the on-chip decoupling resonates there, and
-  the LNA settles after kicks through a 10 nH, 0.5 ohm feed, but a supply
-  with a high impedance near 5 MHz should be checked with this figure.
+- The supply conductance is negative below about 300 kHz (-20 mS at 100 kHz),
+  outside the 1 MHz to 5 GHz of its row.
 - NF at tt misses the 3.0 dB stretch row, and the common-mode conversion
   misses the -30 dB stretch row.
 - The switchable 6 dB gain step is not designed.

@@ -58,10 +58,10 @@ at slow_hot from 1.24 to 1.35 GHz and cut NF at 1 GHz from 4.43 to 4.28 dB
 (ac and noise benches, extracted core).
 
 The design point at tt is gm1 = 56 mS and gm4 = 63 mS (6.2 mA a side),
-RL2 = 92 ohm, A = 6.9, gm2 = 3.9 mS at 0.36 mA, RL1 = 240 ohm,
-gm5 = 24 mS and gm6 = 20 mS at 3.1 mA, and Rout = 40 ohm. The supply current
-is 19.6 mA (op bench, tt, schematic) and the differential gain 19.2 dB (ac
-bench, tt, extracted core).
+RL2 = 92 ohm, A = 7.0, gm2 = 3.9 mS at 0.36 mA, RL1 = 240 ohm,
+gm5 = 22 mS and gm6 = 18 mS at 2.5 mA, and Rout = 40 ohm. The supply current
+is 19.7 mA (op runs of the schematic at tt) and the differential gain 18.4 dB
+(ac bench, tt, whole LNA extracted).
 
 Sizing
 ------
@@ -107,22 +107,18 @@ through RB4 (pin vb4), so the CS stage biases itself at csp = vdd - Vsg4. M6 is
 DC-coupled to csn and mirrors M4 by width. The Rout centre (cmout) feeds the M5
 gates through RB5 (pin vb5), so the outputs sit at Vgs5. The two loops are
 closed outside the core, in ``spice/lna.spice``, so that the loops bench can
-open each one at a pin with a Tian probe. Both have more than 80 degrees of
-phase margin at every corner, with unity gain near 1 MHz (loops bench).
+open each one at a pin with a Tian probe. The M5 loop crosses unity near
+0.8 MHz with 95 degrees or more of phase margin. The shunt of the next section
+holds the RL2 centre from about 100 kHz up, so the M4 loop now crosses near
+30 kHz, with 63 degrees or more (loops bench, every corner).
 
 Both centres are decoupled by about 60 pF of MOS capacitance, the RL2 centre
-to vss and the Rout centre to vdd. The choice of rail matters for the supply
-pin, not for the signal. Supply ripple moves csp and csn together by A4 times
-the ripple, because the M4 gates are held by C4 to the grounded pins, and M6
-then draws less current as vdd rises. With the RL2 centre returned to vss,
-M4's share of the ripple current is drawn from the pin, and with the Rout
+to vss and the Rout centre to vdd, so that the CS and output pairs see their
+load resistors in common mode too at RF. The choice of rail matters for the
+supply pin, not for the signal. With the RL2 centre returned to vss, M4's
+share of the supply ripple current is drawn from the pin, and with the Rout
 centre returned to vdd only M5's current reaches the pin through the output
-stage. Above about 50 MHz the supply pin is then a positive conductance, and
-the LNA settles after kicks through a 10 nH, 0.5 ohm feed. Below 50 MHz the
-centre decoupling no longer holds the common mode, and the pin still has a
-negative real part of down to -0.46 S near 5 MHz (kick bench, slow_cold). No
-supply network resonates there with the on-chip capacitance, but the figure is
-listed in ``signoff/pending``.
+stage.
 
 lna_bias is a constant-gm core (a 1:4 NMOS pair with a 1.75 kohm res_high_po),
 so every gm is a multiple of 1/Rbias and A is a ratio of like resistors. The
@@ -133,20 +129,246 @@ a replica of M3 over 0.37 V. A start-up branch pulls the PMOS gates down while
 the NMOS gate is low and draws only leakage once the core runs. lna_bias also
 holds the damped vdd decoupling (10 ohm with about 110 pF).
 
+Supply port
+-----------
+
+The supply pin must be a positive conductance at every frequency, so that no
+passive supply network (a package, an RC filter, a regulator's output) can make
+the LNA oscillate. Before the shunt described here it was not. Its real part
+was -0.2 to -0.44 S from about 1 MHz to 45 MHz at every corner, and a feed of
+a few tens of nanohenries made the LNA oscillate in common mode.
+
+The cause was found by holding one node at a time at AC ground with 1 uF (the
+``held`` bench, a copy of the supply bench run by hand with ``signoff sim
+signoff/lna.toml held --at hold_cmcs=1u``). These runs were made on the whole
+LNA extracted, as it stood before the shunt (commit 0859a94). Each figure is
+the real part of the supply admittance in mS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node held
+     - Corner
+     - 1 MHz
+     - 5 MHz
+     - 25 MHz
+     - 100 MHz
+     - Lowest, 1 MHz to 5 GHz
+   * - none
+     - tt
+     - -183
+     - -372
+     - -88
+     - +76
+     - -372
+   * - RL2 centre to vss
+     - tt
+     - +53
+     - +26
+     - +23
+     - +61
+     - +21
+   * - RL2 centre through 10 ohm
+     - tt
+     - +35
+     - +5
+     - +1
+     - +46
+     - -1
+   * - RL2 centre through 30 ohm
+     - tt
+     - +3
+     - -31
+     - -33
+     - +43
+     - -38
+   * - M5 gates
+     - tt
+     - -100
+     - -56
+     - +86
+     - +131
+     - -118
+   * - M2 gates
+     - tt
+     - -258
+     - -183
+     - +79
+     - +164
+     - -279
+   * - M4 gates to vdd
+     - tt
+     - +27
+     - +25
+     - +40
+     - +74
+     - +25
+   * - none
+     - slow_cold
+     - -206
+     - -438
+     - -70
+     - +89
+     - -444
+   * - RL2 centre to vss
+     - slow_cold
+     - +45
+     - +28
+     - +28
+     - +68
+     - +26
+   * - RL2 centre through 10 ohm
+     - slow_cold
+     - +30
+     - +12
+     - +11
+     - +57
+     - +9
+   * - RL2 centre through 30 ohm
+     - slow_cold
+     - +2
+     - -18
+     - -18
+     - +52
+     - -22
+   * - M5 gates
+     - slow_cold
+     - -125
+     - -109
+     - +74
+     - +118
+     - -170
+   * - M2 gates
+     - slow_cold
+     - -273
+     - -297
+     - +66
+     - +150
+     - -371
+   * - M4 gates to vdd
+     - slow_cold
+     - +22
+     - +23
+     - +34
+     - +68
+     - +22
+
+M4's gates sit at the pins' common mode, which the balun ties to vss, while
+its source moves with vdd. A ripple v on vdd then drives gm4 v into each CS
+output. Between the M4 loop's corner (about 70 kHz) and the corner of the
+centre decoupling (about 50 MHz) nothing holds the CS common mode, so csp and
+csn move by several times v. That common mode reaches the supply pin with a
+negative sign twice, through C2, M2, cgp and C5 into M5, and through the M6
+gates. Holding the M4 gates to vdd removes the source, and holding the RL2
+centre removes the path. The centre needs about 10 ohm or less to vss from
+about 100 kHz to 50 MHz. Runs of the schematic with an ideal resistor in place
+of the hold put the need at about 7 ohm at tt and 3 to 4 ohm at fast_cold,
+where the remaining paths leave the least margin. Passive decoupling would
+need several nanofarads there, so the centre is held by an active shunt.
+
+The shunt (``spice/lna_shunt.spice``, in lna_core) is an NMOS sink XMS on the
+RL2 centre, driven through a 3 pF MIM (XCS) by a common-gate amplifier XMC
+whose source senses the centre. A rise of the centre lowers XMC's current,
+raises its drain x, and through XCS raises the sink's gate, so the sink draws
+more. The loop gain is about 30 dB from 1 to 10 MHz, and the centre sees a few
+ohms. Each device's DC comes from a replica, and no DC loop runs through the
+shunt:
+
+- The sink's gate is biased from vb_cg through 500 kohm, so XMS runs at M2's
+  current density (1.3 mA and 14 mS at tt) whatever the amplifier's offset.
+  Its current passes through M4 and RL2 to the centre. This lifts csp and csn
+  about 50 mV above the M4 gates, so M6, which mirrors M4 through csn, carries
+  2.5 mA instead of 3.1 mA. That is the 2 mW that the shunt needed, and the
+  supply power at tt stays at 35.2 mW.
+- XMC's gate comes from a 1/12 replica (XMCR) on the same source through
+  500 kohm and 28 pF, so its gate is quiet above 11 kHz and its current
+  tracks the centre's level and the body effect.
+- The load of x is a PMOS source XML, mirrored from a vb_cg replica, which
+  carries about 90% of XMC's current, and a 10 kohm resistor XRL, which carries
+  the rest and sets the DC level of x. We first tried a resistor from x to
+  XMC's gate as the bias, and the loop gain of that bias moved the amplifier's
+  lower corner up to about 330 kHz, beside the M4 loop's crossover
+  (``doc/failures.rst``).
+
+Only about vdd - Vsg4 (0.87 V at fast_hot, 1.1 V at slow_cold) is left above
+the centre for XMC and its load, which is why the amplifier is a common-gate
+stage with its gate apart from the stack.
+
+Two loops now act on the centre. Below about 70 kHz the M4 loop holds it, and
+above about 100 kHz the shunt does. The shunt's lower corner (500 kohm with
+XCS) is placed at the M4 loop's corner, so that the two hand over without a
+resonance. At the top the loop crosses over near 300 to 500 MHz, where the
+amplifier has rolled off, and 10 ohm (XRZ1 to XRZ10) in series with the
+centre decoupling damps it. The decoupling is now an accumulation-mode PMOS
+with its n-well on vss, which keeps its capacitance at slow_cold, where the
+centre sits at 0.52 V, under an NMOS threshold. Without the 10 ohm the upper
+crossing had 20 to 31 degrees, and with it the shunt loop has 57 degrees or
+more at every corner (loops bench, Tian probe between cmcs and sense).
+
+The shunt senses and drives one node, which is pure common mode, so its own
+noise reaches csp and csn equally and cancels in the differential output. NF
+at slow_hot went from 4.29 to 4.31 dB, because M5 and M6 carry less current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (whole LNA extracted, five corners)
+     - Before the shunt
+     - With the shunt
+   * - Lowest supply conductance, 1 MHz to 5 GHz
+     - -444 mS (slow_cold)
+     - +21.8 mS (fast_cold)
+   * - The same over 30 mismatch samples at tt
+     - not run
+     - +19.1 mS
+   * - M4 loop margin
+     - 82 degrees
+     - 63 degrees (slow_cold)
+   * - Shunt loop margin
+     - no shunt
+     - 57 degrees (slow_cold)
+   * - Ringing, 10 nH and 0.5 ohm feed
+     - 0.027 mV
+     - 0.0068 mV
+   * - Ringing, 100 nH and 1 ohm feed
+     - not run
+     - 0.0058 mV
+   * - Supply power at tt
+     - 35.2 mW
+     - 35.2 mW
+   * - NF, worst
+     - 4.29 dB (slow_hot)
+     - 4.31 dB (slow_hot)
+   * - Gain, worst
+     - 16.2 dB (fast_hot)
+     - 15.6 dB (fast_hot)
+
+Below about 300 kHz, where the M4 loop and the shunt hand over, the real part
+is still negative, down to -20 mS at 100 kHz at fast_cold (supply bench). That
+is under the 1 MHz to 5 GHz of the supply_conductance row and is listed in
+``signoff/pending``.
+
+The "with the shunt" figures are from one sign-off run of ``signoff/lna.toml``,
+and the others from the run before the shunt. With XCS landed on the replica's
+node instead of x, so that the sink gets no drive, the supply conductance is
+-48 to -78 mS (supply bench, schematic, tt, slow_cold and fast_hot). The lower
+M6 current alone therefore does not make the pin passive.
+
 Power-down
 ----------
 
 While en is low, lna_bias pulls vb_cs, vb_cg and vb_casc to vss and turns its
 core off, and a PMOS switch in lna_cs pulls the RL2 centre to vdd. M4 then has
 no gate drive, csp and csn sit at vdd so M6 is off, and M5 has no current to
-sink. The supply current is 2.4 uA or less at every corner (fast_hot, startup
-bench, schematic).
+sink. vb_cg low also turns off the shunt's sink and its replicas, and with the
+centre at vdd the shunt amplifier has no current. The supply current is 2.4 uA
+or less at every corner (fast_hot, startup bench, whole LNA extracted).
 
 When en rises, vb_cs rises through 100 kohm and 10 pF, so M1 turns on slower
 than the M4 loop can follow and csp never falls far below its working level.
 The largest gate voltage of M1, M2 and M5 during start-up and power-down is
 the supply itself (1.98 V at fast_cold), and the supply current settles within
-38 us at every corner (startup bench, schematic).
+43 us at every corner (startup bench, whole LNA extracted, worst at slow_cold).
 
 Crossings
 ---------
@@ -302,9 +524,9 @@ cancellation_balance row holds RL1/(A Rs) between 0.8 and 1.25, and a fault with
 RL1 at the RL2 unit's length (about 180 ohm) brings it to 0.66 to 0.80.
 
 With RL1 moved from 0.68 to 1.33 times A Rs (unit lengths from 1.8 to 4.8 um)
-on the extracted netlist at tt, the model's NF at 500 MHz is within 0.015 dB of
+on the extracted netlist at tt, the model's NF at 500 MHz is within 0.012 dB of
 ``.noise`` at every point (``make plots``). The NF falls as RL1 rises, from
-3.10 to 2.79 dB, because RL1's own noise falls and the CG path gains, while M2's
+3.12 to 2.80 dB, because RL1's own noise falls and the CG path gains, while M2's
 term stays under 0.03. At 500 MHz the CG path lags the CS path, so the
 cancellation is only partial in any case (the residual is 0.8), and the
 boosted M2 is too small for that to matter. RL1 is held under A Rs for the
@@ -312,7 +534,7 @@ bandwidth instead.
 
 The model's unboosted LNA of the same supply current needs gm2 = 1/Rs, which at
 M2's gm/ID takes 2.5 mA a side instead of 0.36 mA, and leaves the CS pair 35%
-less current. Its NF at 500 MHz is 4.2 dB against 2.9 dB for the boosted LNA.
+less current. Its NF at 500 MHz is 4.1 dB against 2.9 dB for the boosted LNA.
 
 Layout
 ------
@@ -335,6 +557,18 @@ side. M5 and RB5 sit just above C5, so that cgp and the M5 gates stay short,
 and the centre decouplings sit beside the rows of pairs. Ports are labelled on
 metal in the cell.
 
+The shunt is one common-mode block, so it sits on the P side only, in the strip
+between the Rout centre decoupling and RL1's vdd track. Its rows run outward
+from the sink XMS, which is strapped on met3 to the RL2 centre track (about
+0.15 ohm), and each replica lies beside its main device with dummies. XCS lies
+just above RL1's vdd track with its bottom plate on x, which the drains reach
+through short tongues, so that x and the sink's gate stay short. The slow
+parts (XRBS, XRCG and XCC) lie under the decoupling rows. The ten XRZ units
+form one row on the axis between the two decoupling banks. The sense pin is
+labelled on met4 between XMC and XMCR and joined to cmcs on met5 in the top
+cell, as vb4 is. The shunt fits inside the old outline, so the core is still
+184,200 um2.
+
 lna_bias is drawn by ``layout/lna_bias.tcl`` in the same way. The constant-gm
 pair is one row (B B A B B, the K = 4 units around the unit device) with a
 dummy at each end inside its own tie ring. The PMOS mirror on pbias is one
@@ -349,7 +583,7 @@ The top cell lna (``layout/lna.tcl``) places the bias block 30 um below the
 core, centred on its axis. Each bias line leaves the core downwards on met4,
 turns on met3 at its own level in the gap and drops onto its pin on met4, so
 the lines cross without a via. The two self-bias loops (cmcs to vb4, cmout to
-vb5) close on met5 over the core, which the core leaves free, and so do the
+vb5) and the shunt loop (cmcs to sense) close on met5 over the core, which the core leaves free, and so do the
 outputs and the vdd strap. The core's bottom met3 bar carries vss straight down
 to the bias block's vss strap.
 

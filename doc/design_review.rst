@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed twice before design work, by reading and hand
 calculation only, and the first landed design was reviewed again by runs at
-crossings of the specification's ranges. These tables keep each finding with
+crossings of the specification's ranges. The active shunt of the supply port
+was reviewed by reading and hand calculation before it was designed. These tables keep each finding with
 the run that covers it and its status. Figures are from one sign-off run of
 ``signoff/lna.toml`` over the five corners (tt, slow_hot, slow_cold,
 fast_cold and fast_hot), with the whole LNA drawn and extracted, unless a row
@@ -32,9 +33,9 @@ First review
      - mismatch bench, 30 seeds at tt, with v(csp)/vcm and v(outp)/vcm;
        loops bench, phase margin of the M4 and M5 loops (own rows pm_m4 and
        pm_m5, 45 degrees at least)
-     - Loops met, 82 degrees (M4) and 95 degrees (M5) or more at every
+     - Loops met, 63 degrees (M4) and 95 degrees (M5) or more at every
        corner. Common-mode conversion open (stretch row), worst sample
-       -16.0 dB, best -51.6 dB.
+       -15.5 dB, best -37.2 dB.
    * - R2
      - Supply rail rings through the CS common mode, real part of the supply
        admittance about -0.22 S.
@@ -43,10 +44,9 @@ First review
        about 110 pF).
      - kick bench: ring_mv after vdd and input kicks, and the lowest real
        part of the supply admittance
-     - Ringing met at every corner with the 1 nH feed (0.021 mV) and the
-       10 nH feed (0.027 mV). The real part of the supply admittance is
-       positive above about 50 MHz but down to -444 mS near 5 MHz
-       (slow_cold), listed in ``signoff/pending`` (see T2).
+     - Met. Ringing 0.0068 mV or less with the 1 nH, 10 nH and 100 nH feeds,
+       and the real part of the supply admittance +21.8 mS or more from
+       1 MHz to 5 GHz at every corner, with the shunt of S1 to S6.
    * - R3
      - NMOS flicker noise sets the NF at 40 MHz.
      - serious
@@ -117,7 +117,7 @@ Second review
      - Fix, or reason for none
      - Covered by
      - Status
-   * - S1
+   * - E1
      - With en low the RL2 centre held at its working level keeps M4 and M6
        conducting, so milliamps flow in power-down, and no row measures it.
      - serious
@@ -158,12 +158,12 @@ Review of the first design
      - The RL2 centre is decoupled to vss and the Rout centre to vdd, so
        that M4's current from supply ripple is drawn from the pin and only
        M5's current reaches it through the output stage at RF.
-     - kick_feed bench (own row ringing_feed, 2 mV at most), kick bench
+     - kick_feed bench (own row ringing_feed, 2 mV at most), supply bench
        (own row supply_conductance, 0 S at least), loops bench for the two
        loops whose decoupling moved
-     - Ringing met at every corner (0.027 mV). Conductance open: positive
-       above about 50 MHz, -444 mS near 5 MHz at slow_cold, after four
-       attempts recorded in ``doc/failures.rst``.
+     - Met. Four attempts without a shunt are recorded in
+       ``doc/failures.rst``, and the active shunt (S1 to S6) brought the
+       lowest conductance from -444 mS to +21.8 mS (fast_cold).
    * - T3
      - NF 4.22 dB and f_high 1.38 GHz at slow_hot leave little for
        extraction.
@@ -179,5 +179,70 @@ Review of the first design
      - minor (stretch row)
      - None beyond T2.
      - mismatch bench, 30 samples at tt
-     - Open. -16.0 dB worst. The T2 fix moved it little, so supply bounce is
-       not its main cause.
+     - Open. -15.5 dB worst with the shunt, -16.0 dB before it. Neither the
+       T2 fix nor the shunt moved it much, so supply bounce is not its main
+       cause.
+
+Review of the supply port
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 14 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - S1
+     - 10 ohm at the RL2 centre still leaves the supply conductance negative
+       (-6 mS at 25 MHz at tt), and slow_cold starts worse.
+     - serious
+     - The centre impedance was set from held-node runs at every corner.
+       They put the need at about 7 ohm at tt and 3 to 4 ohm at fast_cold,
+       not slow_cold, so the shunt was sized at fast_cold.
+     - supply bench at every corner (own row supply_conductance)
+     - Met. +21.8 mS at fast_cold, +25.6 mS at tt.
+   * - S2
+     - The shunt loop loses its margin at slow_cold, where the NMOS centre
+       decoupling is near threshold.
+     - serious
+     - Accumulation-mode PMOS decoupling with its n-well on vss, and 10 ohm
+       in series with it, which damps the upper crossing.
+     - loops bench, Tian probe between cmcs and sense, every corner (own
+       row pm_shunt, 45 degrees at least)
+     - Met. 57 degrees at slow_cold, 64 degrees at fast_hot.
+   * - S3
+     - 0.8 mA cannot buy the conductance, and the power row has 0.8 mW of
+       room.
+     - serious
+     - The sink draws 1.3 mA at tt. Its current lifts csp and csn, so M6
+       and M5 carry 2.5 mA instead of 3.1 mA a side, which pays for it.
+     - function bench at tt (power), noise bench at slow_hot
+     - Met. 35.2 mW at tt, NF 4.31 dB at slow_hot.
+   * - S4
+     - An amplifier offset would set the sink current.
+     - serious
+     - The amplifier drives the sink's gate through a MIM, and the sink's DC
+       is set from vb_cg, at M2's current density.
+     - supply bench over 30 mismatch samples at tt (own row
+       supply_conductance_mismatch)
+     - Met. +19.1 mS in the worst sample.
+   * - S5
+     - A DC shunt loop would form a slow mode with the M4 loop at start-up.
+     - serious
+     - No DC loop in the shunt. Every bias comes from a replica through a
+       filter outside any loop.
+     - startup bench at every corner (locked row startup_time)
+     - Met. 43.1 us at slow_cold against 50 us.
+   * - S6
+     - The sink's standing current shifts the M6 mirror, about 10% of M6's
+       current for 0.4 mA.
+     - minor
+     - Kept, not re-mirrored. At 1.3 mA the shift is about 20% and is the
+       power that S3 needed. Gain falls by 0.6 dB, and every gain row keeps
+       its margin.
+     - ac bench at every corner
+     - Met. Gain 15.6 dB at fast_hot against 8 dB.

@@ -151,7 +151,9 @@ of the supply admittance to zero or above:
 - Twice the RL2 centre decoupling (about 120 pF). The lowest real part went
   from -0.38 S to -0.34 S.
 
-The row stays open in ``signoff/pending`` with its figure.
+The row was left open after these attempts. The active shunt at the RL2
+centre described in ``doc/design.rst`` (Supply port) closed it, after the
+failures below.
 
 f_high below the limit after extraction
 ---------------------------------------
@@ -251,3 +253,58 @@ The gain kept recovering for about a microsecond while the gate bias lines
 followed the rectified signal (2.5 dB between 0.2 and 1.5 us at -8 dBm), and
 the input P1dB came out about 3 dB low. Each level now settles for 1 us
 (``bench/sweep_p1db.sp``, schematic, tt).
+
+Shunt amplifier without headroom when its gate was self-biased
+--------------------------------------------------------------
+
+The first shunt amplifier took its gate bias from its own drain through a
+resistor. Its source is the RL2 centre (0.82 V at tt), so with body effect the
+gate and drain sat at 1.69 V at tt and 1.87 V at fast_cold, and the PMOS load
+was in triode (0.06 V under its saturation voltage). Only vdd - Vsg4, about
+1 V, is left above the centre for the amplifier and its load. A divider from
+the drain to vdd lowered the drain by 0.2 V and gave both devices 0.2 V or
+more at every corner (op runs of the schematic at five corners).
+
+Shunt loop ringing on the undamped decoupling
+---------------------------------------------
+
+With the centre decoupled by 60 pF and nothing else, the shunt's gain had
+rolled off by the time the loop crossed over on that capacitance, and the
+upper crossing had 20 to 31 degrees of margin (loops bench, schematic, every
+corner). An ideal shunt of that shape in a held-node run gave a supply
+conductance of -50 to -150 mS near 130 MHz, where the shunt's inductive
+roll-off resonates with the decoupling. 10 ohm in series with the decoupling
+and the accumulation-mode PMOS of the review's S2 raised the margin to 63 to
+75 degrees.
+
+Shunt corner multiplied by its own bias loop
+--------------------------------------------
+
+A later amplifier set its gate from its drain through 500 kohm and 28 pF (an
+11 kHz corner), with 0.75 uA through the resistor for the level shift. That DC loop has the amplifier's gain of about 30, so the
+amplifier's own lower corner moved to about 330 kHz, beside the M4 loop's
+crossover. The M4 loop's margin fell to -29 to +29 degrees and the shunt
+loop's lower crossing to -28 to +29 degrees (loops bench, schematic). The
+amplifier's gate now comes from a replica on the same source through the same
+filter, outside any loop, and the DC level of its drain is set by a PMOS
+source carrying most of its current and a 10 kohm resistor carrying the rest.
+Both margins are now above 60 degrees at every corner.
+
+Shunt corner beside the M4 loop's crossover
+-------------------------------------------
+
+With the sink's gate biased through 150 kohm and coupled by 1.5 pF (a corner
+near 620 kHz), the shunt took over the centre just where the M4 loop crossed
+unity, and both loops had 28 to 36 degrees of margin. The M4 branch behaves as
+a resistance with an inductance above its 70 kHz corner, and the shunt as a
+resistance with a series capacitance below its own, so the two resonate when
+the shunt comes in late. 500 kohm and 3 pF put the shunt's corner near
+100 kHz, and the M4 loop now crosses near 30 kHz with 63 degrees or more.
+
+Core layout with the shunt: met4 spacing at the sense join
+----------------------------------------------------------
+
+The first drawing of the shunt failed Magic's met4.5b and KLayout's m4.5ab in
+one place. The 4.3 um wide cmcs pad for the top cell's sense join lay 0.35 um
+from the g1p channel, and met4 wider than 3 um needs 0.4 um. The pad's edge now
+lies 0.45 um from the channel (``signoff/lna_core.toml``).

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot gain, NF and differential S11 from the ac, noise and sparam runs of `make plots` into doc/."""
+"""Plot gain, NF, differential S11 and the supply conductance from the runs of `make plots` into doc/."""
 import argparse
 import sys
 from pathlib import Path
@@ -15,7 +15,7 @@ from pigwide import measure  # noqa: E402
 from pigwide.rawfile import RawFileError, read_plot  # noqa: E402
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
-RAW_NAMES = {"ac": "ac.raw", "noise": "noise.raw", "sparam": "sp.raw"}
+RAW_NAMES = {"ac": "ac.raw", "noise": "noise.raw", "sparam": "sp.raw", "supply": "supply.raw"}
 NF_LIMIT_DB = 4.5
 S11_LIMIT_DB = -8
 
@@ -46,6 +46,13 @@ def s11_curve(path):
     freq = plot.scale()
     sdd, _ = measure.differential_two_port(freq, measure.s_matrix(plot.vector, 4))
     return freq, measure.db20(sdd[:, 0, 0])
+
+
+def supply_curve(path):
+    plot = read_plot(path, ["frequency", "ysupply"])
+    freq = plot.scale()
+    band = (freq >= 1e6) & (freq <= 5e9)
+    return freq[band], 1e3 * plot.vector("ysupply").real[band]
 
 
 def netlist_words(runs, corners):
@@ -101,6 +108,20 @@ def plot_s11(curves, netlist, out):
     save(figure, out)
 
 
+def plot_supply(curves, netlist, out):
+    figure, axis = plt.subplots(figsize=(6.5, 3.8))
+    for corner, (freq, conductance) in curves.items():
+        axis.semilogx(freq, conductance, label=corner)
+    axis.axhline(0, color="red", linestyle="--", linewidth=1)
+    axis.set_yscale("symlog", linthresh=10)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("real part of the supply admittance (mS)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8, ncol=3, loc="upper left")
+    figure.suptitle(f"Supply conductance at every corner, {netlist} (supply bench)")
+    save(figure, out)
+
+
 def save(figure, out):
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
@@ -118,7 +139,7 @@ def main():
     corners = [corner for corner in arguments.corners.split(",") if corner]
 
     # every curve is read first, so that a missing run draws nothing
-    readers = {"ac": gain_curve, "noise": noise_curve, "sparam": s11_curve}
+    readers = {"ac": gain_curve, "noise": noise_curve, "sparam": s11_curve, "supply": supply_curve}
     curves, missing = {}, []
     for corner in corners:
         for bench, reader in readers.items():
@@ -135,6 +156,7 @@ def main():
     gain_noise = {corner: (curves[corner, "ac"], curves[corner, "noise"]) for corner in corners}
     plot_gain_nf(gain_noise, netlist, doc / "gain_nf_corners.png")
     plot_s11({corner: curves[corner, "sparam"] for corner in corners}, netlist, doc / "s11_corners.png")
+    plot_supply({corner: curves[corner, "supply"] for corner in corners}, netlist, doc / "supply_corners.png")
     return 0
 
 

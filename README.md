@@ -39,43 +39,53 @@ the Python model with `.noise` on the same extracted netlist.
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| differential gain at 500 MHz | 8 dB min | 16.2 dB | fast_hot |
-| upper -3 dB frequency | 1.2 GHz min | 1.34 GHz | slow_hot |
-| lower -3 dB frequency | 20 MHz max | 1.03 MHz | fast_cold |
-| gain peaking, 10 MHz to 10 GHz | 1 dB max | 0.79 dB | slow_hot |
-| NF, 40 MHz to 1 GHz | 4.5 dB max | 4.29 dB | slow_hot |
-| differential S11, 40 MHz to 1 GHz | -8 dB max | -9.57 dB | slow_hot |
-| Rollett K, 10 MHz to 10 GHz | 1 min | 101 | slow_cold |
-| IIP3, 450 and 460 MHz tones | -12 dBm min | -6.6 dBm | tt only |
+| differential gain at 500 MHz | 8 dB min | 15.6 dB | fast_hot |
+| upper -3 dB frequency | 1.2 GHz min | 1.36 GHz | slow_hot |
+| lower -3 dB frequency | 20 MHz max | 1.04 MHz | fast_cold |
+| gain peaking, 10 MHz to 10 GHz | 1 dB max | 0.77 dB | slow_hot |
+| NF, 40 MHz to 1 GHz | 4.5 dB max | 4.31 dB | slow_hot |
+| differential S11, 40 MHz to 1 GHz | -8 dB max | -9.70 dB | slow_hot |
+| Rollett K, 10 MHz to 10 GHz | 1 min | 114 | slow_cold |
+| IIP3, 450 and 460 MHz tones | -12 dBm min | -8.1 dBm | tt only |
 | supply power | 36 mW max | 35.2 mW | tt only |
-| 500 MHz gain in transient | 8 dB min | 16.2 dB | fast_hot |
-| start-up settling | 50 us max | 41.9 us | slow_cold |
-| supply current once started | 5 mA min | 11.5 mA | slow_cold |
-| ringing after kicks, 1 nH feed | 2 mV max | 0.021 mV | slow_hot |
+| 500 MHz gain in transient | 8 dB min | 15.6 dB | fast_hot |
+| start-up settling | 50 us max | 43.1 us | slow_cold |
+| supply current once started | 5 mA min | 11.6 mA | slow_cold |
+| ringing after kicks, 1 nH feed | 2 mV max | 0.0068 mV | fast_hot |
 | model against simulated NF at 500 MHz | 0.5 dB max | 0.10 dB | slow_hot |
-| ringing after kicks, 10 nH feed (own row) | 2 mV max | 0.027 mV | slow_hot |
-| lowest supply conductance, 1 MHz to 5 GHz (own row) | 0 S min | -444 mS, missed | slow_cold |
-| M4 and M5 bias loop phase margin (own rows) | 45 deg min | 82 deg | slow_cold |
+| ringing after kicks, 10 nH feed (own row) | 2 mV max | 0.0068 mV | fast_hot |
+| ringing after kicks, 100 nH and 1 ohm feed (own row) | 2 mV max | 0.0058 mV | fast_hot |
+| lowest supply conductance, 1 MHz to 5 GHz (own row) | 0 S min | +21.8 mS | fast_cold |
+| the same over 30 mismatch samples (own row) | 0 S min | +19.1 mS | tt |
+| M4 and M5 bias loop phase margin (own rows) | 45 deg min | 63 deg | slow_cold |
+| shunt loop phase margin (own row) | 45 deg min | 57 deg | slow_cold |
 | supply current with en low (own row) | 10 uA max | 2.3 uA | fast_hot |
 | largest device voltage in start-up (own row) | 2.0 V max | 1.98 V | fast_cold |
-| RL1 against A Rs, from the model (own row) | 0.8 to 1.25 | 0.86 | fast_cold |
-| gain, NF, S11 and K over 30 mismatch samples (own rows) | as above | 17.9 dB, 3.69 dB, -9.44 dB, 108 | tt |
+| RL1 against A Rs, from the model (own row) | 0.8 to 1.25 | 0.85 | fast_cold |
+| gain, NF, S11 and K over 30 mismatch samples (own rows) | as above | 17.8 dB, 3.59 dB, -9.72 dB, 120 | tt |
 | NF at tt (stretch) | 3.0 dB max | 3.50 dB, missed | tt |
-| common-mode conversion, 30 samples (stretch) | -30 dB max | -16.0 dB, missed | tt |
-| core gain, drawn core alone (`lna_core`) | 8 dB min | 16.2 dB | fast_hot |
-| bias settling, drawn bias block alone (`lna_bias`) | 50 us max | 39.7 us | slow_cold |
-| gain of the drawn top cell (`lna_top`) | 8 dB min | 16.2 dB | fast_hot |
+| common-mode conversion, 30 samples (stretch) | -30 dB max | -15.5 dB, missed | tt |
+| core gain, drawn core alone (`lna_core`) | 8 dB min | 15.6 dB | fast_hot |
+| bias settling, drawn bias block alone (`lna_bias`) | 50 us max | 40.7 us | slow_cold |
+| gain of the drawn top cell (`lna_top`) | 8 dB min | 15.6 dB | fast_hot |
 
-The whole LNA is 284,100 um2 (lna.area_um2) with 9,290 fF of wiring
-capacitance, of which the core is 184,200 um2 (lna_core.area_um2) and the bias
-block 44,000 um2. Each of the three cells passes DRC (Magic and KLayout) and
-LVS (netgen). Three planted faults are caught: M6's gates drawn on their own
-half (LVS in `lna_core`, and the transient gain of the whole LNA), and RL1 at
-the RL2 unit's length (the model's balance row).
+The whole LNA is 284,100 um2 (lna.area_um2), of which the core is
+184,200 um2 (lna_core.area_um2) and the bias block 44,000 um2. Each of the three cells passes DRC (Magic and KLayout) and
+LVS (netgen). Four planted faults are caught: M6's gates drawn on their own
+half (LVS in `lna_core`, and the transient gain of the whole LNA), RL1 at
+the RL2 unit's length (the model's balance row), and the shunt amplifier's gate
+filter capacitor joined on the wrong side of its resistor (the supply
+conductance row).
 
 ![Layout of the whole LNA](doc/layout_lna.png)
 
 ![Gain and NF at every corner](doc/gain_nf_corners.png)
+
+The core holds an active shunt (`spice/lna_shunt.spice`) that holds the
+common-source pair's common mode at AC ground, so that the supply pin is a
+positive conductance from 1 MHz to 5 GHz at every corner. Below about 300 kHz
+it is still negative (-20 mS at 100 kHz, fast_cold), which `signoff/pending`
+lists. `doc/design.rst` (Supply port) explains the cause and the shunt.
 
 The curves are from the ac and noise benches on the extracted LNA, plotted by
 `make plots`, and the layout by `make layout-plot`. The datasheet has the rest
@@ -123,16 +133,15 @@ line reads `SIGNOFF PASS` is signed off. `.ci/run` installs the packages, runs
 the tests, runs `signoff run` on every configuration and prints
 `signoff/pending`.
 
-The benches below were timed in one run of `make signoff` on 8 cores, with
-the linearity sweeps (`make sweeps`, two simulations) running beside it. The
-whole run took 15 minutes for the four configurations, of which 12 minutes
-were the whole LNA's benches and 1 minute its planted faults. Each time is one
-run at tt on the extracted LNA.
+The benches below were timed in one run of `make signoff` on 8 cores. The
+whole run took 22 minutes for the four configurations, of which 19 minutes
+were the whole LNA's benches and 2 minutes its planted faults. Each time is one
+run at tt on the extracted LNA, with the other benches running beside it.
 
 | bench | time |
 |---|---|
-| ac, noise, sparam, loops, mismatch (each sample), model | 2 to 12 s |
-| function | 57 s |
-| kick, kick_feed | 191 s, 158 s |
-| startup | 410 s |
-| iip3 | 652 s |
+| ac, noise, sparam, supply, loops, mismatch (each sample), model | 2 to 12 s |
+| function | 88 s |
+| kick, kick_feed, kick_feed100 | 242 s, 252 s, 224 s |
+| startup | 578 s |
+| iip3 | 916 s |
