@@ -375,11 +375,54 @@ Crossings
 
 The short benches (ac, noise, sparam, kick and kick_feed) were run once at each
 crossing of the specification's ranges that the corners leave out, by ``make
-crossings`` on the extracted core of the design described here. Every row is
-met at every crossing except the supply conductance, which is open at every
-corner too. NF is highest at the hot crossings (4.18 dB at fs, 1.62 V and
-85 C), and f_high lowest with fast devices and high resistors at 85 C
-(1.53 GHz).
+crossings`` on the extracted core, before the shunt was added. The table below
+is from that run. Every row was met at every crossing except the supply
+conductance, which was open at every corner too. NF is highest at the hot
+crossings (4.18 dB at fs, 1.62 V and 85 C), and f_high lowest with fast
+devices and high resistors at 85 C (1.53 GHz).
+
+With the shunt, ``make crossings`` (now with the kick_feed100, supply and loops
+benches too) was run on the whole LNA extracted and stopped after three of the
+nine crossings, because each took about 25 minutes. The other six were not
+rerun. At the three, every row is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - NF max (dB)
+     - f_high (GHz)
+     - Supply conductance (mS)
+     - Shunt loop margin (deg)
+     - M4 loop margin (deg)
+     - Ringing, 100 nH feed (mV)
+   * - sf_1v62_hot
+     - 4.156
+     - 1.600
+     - 33.3
+     - 62.7
+     - 67.8
+     - 0.0047
+   * - sf_1v98_cold
+     - 2.728
+     - 1.631
+     - 12.0
+     - 61.5
+     - 64.1
+     - 0.0098
+   * - fs_1v62_hot
+     - 4.202
+     - 1.589
+     - 4.1
+     - 92.2
+     - 83.8
+     - 0.0073
+
+The supply conductance has the least room at fs, 1.62 V and 85 C (+4.1 mS),
+far less than at any of the five corners (+21.8 mS at least), so the crossings
+still to run are a risk for that row.
+
+The table from the run before the shunt:
 
 .. list-table::
    :header-rows: 1
