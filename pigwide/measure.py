@@ -305,6 +305,29 @@ def tian_loop_gain(voltage_v, voltage_i, current_v, current_i):
     return _finite(loop, "loop gain")
 
 
+def _checked_loop(freq, loop):
+    freq = _frequency_axis(freq)
+    loop = _finite(np.asarray(loop, dtype=complex), "loop gain")
+    if loop.shape != freq.shape:
+        raise MeasurementError("loop gain and frequency axis differ in length")
+    if np.any(loop == 0):
+        raise MeasurementError("loop gain is exactly zero somewhere")
+    return freq, loop
+
+
+def _unity_points(freq, gain, phase):
+    """Frequency and phase at every crossing of 0 dB, interpolated on log frequency."""
+    points = []
+    position = np.log10(freq)
+    above = gain > 0
+    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        fraction = -gain[index - 1] / (gain[index] - gain[index - 1])
+        at = position[index - 1] + fraction * (position[index] - position[index - 1])
+        angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+        points.append((float(10**at), float(angle)))
+    return points
+
+
 def unity_crossings(freq, loop):
     """Frequency and phase margin in degrees at every crossing of |T| = 1.
 
@@ -312,12 +335,7 @@ def unity_crossings(freq, loop):
     above unity and within 90 degrees of negative feedback. Crossings are
     interpolated on log frequency.
     """
-    freq = _frequency_axis(freq)
-    loop = _finite(np.asarray(loop, dtype=complex), "loop gain")
-    if loop.shape != freq.shape:
-        raise MeasurementError("loop gain and frequency axis differ in length")
-    if np.any(loop == 0):
-        raise MeasurementError("loop gain is exactly zero somewhere")
+    freq, loop = _checked_loop(freq, loop)
 
     gain = db20(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
@@ -328,15 +346,7 @@ def unity_crossings(freq, loop):
     if gain[-1] >= 0:
         raise MeasurementError(f"loop gain is still {gain[-1]:.3g} dB at the end of the sweep ({freq[-1]:g} Hz)")
 
-    crossings = []
-    position = np.log10(freq)
-    above = gain > 0
-    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
-        fraction = -gain[index - 1] / (gain[index] - gain[index - 1])
-        at = position[index - 1] + fraction * (position[index] - position[index - 1])
-        angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-        crossings.append((float(10**at), float(180 + angle)))
-    return crossings
+    return [(frequency, 180 + angle) for frequency, angle in _unity_points(freq, gain, phase)]
 
 
 def band_crossings(freq, loop):
@@ -347,12 +357,7 @@ def band_crossings(freq, loop):
     negative feedback, and each margin is 180 less the phase's distance from there, so a lead
     at the lower crossing counts like a lag at the upper one.
     """
-    freq = _frequency_axis(freq)
-    loop = _finite(np.asarray(loop, dtype=complex), "loop gain")
-    if loop.shape != freq.shape:
-        raise MeasurementError("loop gain and frequency axis differ in length")
-    if np.any(loop == 0):
-        raise MeasurementError("loop gain is exactly zero somewhere")
+    freq, loop = _checked_loop(freq, loop)
 
     gain = db20(loop)
     peak = int(np.argmax(gain))
@@ -368,15 +373,7 @@ def band_crossings(freq, loop):
             f"loop phase is {phase[peak]:.1f} degrees at its peak ({freq[peak]:g} Hz), not negative feedback"
         )
 
-    crossings = []
-    position = np.log10(freq)
-    above = gain > 0
-    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
-        fraction = -gain[index - 1] / (gain[index] - gain[index - 1])
-        at = position[index - 1] + fraction * (position[index] - position[index - 1])
-        angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-        crossings.append((float(10**at), float(180 - abs(angle))))
-    return crossings
+    return [(frequency, 180 - abs(angle)) for frequency, angle in _unity_points(freq, gain, phase)]
 
 
 def phase_margin(freq, loop):
