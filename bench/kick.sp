@@ -19,9 +19,10 @@ set num_threads=1
 set filetype=binary
 save v(outp) v(outn)
 
-* 20 ps holds 20 points a period up to 2.5 GHz, and the extracted core makes a
-* finer step cost minutes a corner
-tran 20p 600n 0 20p
+* 50 ps holds 10 points a period at 2 GHz, past f_high, and 40 at the 1 nH feed's
+* resonance near 500 MHz. The same run at 20 ps gave the same ringing within 0.06 uV
+* (tt, whole LNA extracted) at 2.5 times the CPU time.
+tran 50p 600n 0 50p
 write kick.raw v(outp) v(outn)
 
 .endc

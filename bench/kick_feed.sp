@@ -19,10 +19,12 @@ set num_threads=1
 set filetype=binary
 save v(outp) v(outn)
 
-* a package or an LDO puts this much in the feed
+* a package or an LDO puts this much in the feed. It resonates with the on-chip
+* decoupling near 120 MHz, so 100 ps is 80 points a period there; the LNA's own fast
+* modes are the kick bench's.
 alter lfeed = 10n
 alter rfeed = 0.5
-tran 20p 600n 0 20p
+tran 100p 600n 0 100p
 write kick_feed.raw v(outp) v(outn)
 .endc
 .end

@@ -19,10 +19,11 @@ set num_threads=1
 set filetype=binary
 save v(outp) v(outn)
 
-* a long bond and board trace, or a regulator with little bandwidth
+* a long bond and board trace, or a regulator with little bandwidth, resonating near
+* 40 MHz; the step is kick_feed's
 alter lfeed = 100n
 alter rfeed = 1
-tran 20p 600n 0 20p
+tran 100p 600n 0 100p
 write kick_feed100.raw v(outp) v(outn)
 .endc
 .end

@@ -21,7 +21,11 @@ save i(vsupply) v(en) v(inp) v(inn) v(outp)
 save v(xlna.xcore.cgp) v(xlna.xcore.cgn) v(xlna.xcore.xcg_g2p) v(xlna.xcore.xcg_g2n)
 save v(xlna.xcore.xcs_g1p) v(xlna.xcore.xcs_d1p) v(xlna.xcore.xout_g5p)
 
-tran 5n 330u
+* 50 ns between the ramps' breakpoints, where ngspice steps finer by itself. At
+* 5 ns the settle time, current and device voltage agreed within 0.1% and the off
+* current within 5% (tt and fast_cold, whole LNA extracted), at six to eight times
+* the CPU time.
+tran 50n 330u
 
 let isupply = -i(vsupply)
 let stress_m2p_gd = v(xlna.xcore.xcg_g2p) - v(xlna.xcore.cgp)
