@@ -384,14 +384,19 @@ def phase_margin(freq, loop):
 # Tones
 
 
-def tone_phasors(time, signal, frequencies, window):
-    """Complex peak amplitudes of tones over the last window seconds of a transient.
+def tone_phasors(time, signal, frequencies, window, end=None):
+    """Complex peak amplitudes of tones over the window seconds of a transient that end at end
+    (by default the end of the run).
 
     The window must hold whole periods of every tone, so a rectangular window is exact.
     """
     time, signal = _time_series(time, signal)
     signal = np.real(signal)
-    end = time[-1]
+    if end is None:
+        end = time[-1]
+    elif end > time[-1] + AXIS_SLACK * window:
+        raise MeasurementError(f"window ending at {end * 1e9:g} ns is past the run's end at {time[-1] * 1e9:g} ns")
+    end = min(end, time[-1])
     start = end - window
     if window <= 0 or start < time[0] - AXIS_SLACK * window:
         raise MeasurementError(f"window of {window * 1e9:g} ns does not fit in the run of {(end - time[0]) * 1e9:g} ns")
@@ -409,10 +414,11 @@ def tone_phasors(time, signal, frequencies, window):
     from scipy.interpolate import CubicSpline
 
     first = max(int(np.searchsorted(time, start)) - 3, 0)
-    raw_points = int(np.count_nonzero(time >= start))
+    last = min(int(np.searchsorted(time, end)) + 3, time.size)
+    raw_points = int(np.count_nonzero((time >= start) & (time <= end)))
     points = max(raw_points, 64 * max(bins))
     points += points % 2
-    spline = CubicSpline(time[first:], _finite(signal[first:], "signal in the window"))
+    spline = CubicSpline(time[first:last], _finite(signal[first:last], "signal in the window"))
     samples = spline(start + window * np.arange(points) / points)
 
     spectrum = np.fft.rfft(samples) / points
@@ -478,6 +484,24 @@ def compression_point(input_dbm, gain_db, drop_db=1.0):
 def time_average(time, signal, start, end):
     window_time, window_signal = _time_window(time, np.real(signal), start, end)
     return float(np.trapezoid(window_signal, window_time) / (end - start))
+
+
+def largest_excursion(time, signal, period, reference, start, end):
+    """Largest distance from reference of the signal's mean over one period, for every such
+    period from start to end, so that a tone of that period and its harmonics drop out."""
+    time, signal = _time_series(time, np.real(signal))
+    if not period > 0:
+        raise MeasurementError("the averaging period must be positive")
+    if end - start < period:
+        raise MeasurementError(f"{(end - start) * 1e9:g} ns is shorter than one averaging period")
+    _inside(time, start, "excursion start")
+    _inside(time, end, "excursion end")
+    per_period = 32
+    grid = np.arange(start, end + 0.5 * period / per_period, period / per_period)
+    samples = _finite(np.interp(grid, time, signal), "signal for the excursion")
+    sums = np.concatenate(([0.0], np.cumsum(samples[:-1] + samples[1:]) / 2))
+    means = (sums[per_period:] - sums[:-per_period]) / per_period
+    return float(np.max(np.abs(means - reference)))
 
 
 def peak_to_peak(time, signal, start, end):

@@ -109,16 +109,24 @@ def post_ac(folder, options, report):
         report.figure(f"ratio_m4{suffix}", measure.value_at_log_frequency(freq, ratio_m4, frequency))
 
 
-def post_noise(folder, options, report):
-    plot = read_plot(folder / "noise.raw", ["frequency", "inoise_spectrum", "onoise_spectrum"])
-    freq = plot.scale()
-    nf = measure.noise_figure_db(plot.power_density("inoise_spectrum"), options.source_ohms)
+def noise_figure(path, source_ohms):
+    """The noise plot of a run and its noise figure in dB against frequency."""
+    plot = read_plot(path, ["frequency", "inoise_spectrum", "onoise_spectrum"])
+    return plot, measure.noise_figure_db(plot.power_density("inoise_spectrum"), source_ohms)
 
+
+def report_noise_figure(report, freq, nf, suffix="", label=""):
     worst, worst_freq = measure.highest_in_band(freq, nf, 40e6, 1e9)
-    report.figure("nf_max_db", worst)
-    report.note(f"highest noise figure at {worst_freq / 1e6:.4g} MHz")
-    for name, frequency in (("nf_500m_db", 500e6), ("nf_40m_db", 40e6), ("nf_1g_db", 1e9)):
-        report.figure(name, measure.value_at_log_frequency(freq, nf, frequency))
+    report.figure(f"nf{suffix}_max_db", worst)
+    report.note(f"highest noise figure{label} at {worst_freq / 1e6:.4g} MHz")
+    for name, frequency in (("500m", 500e6), ("40m", 40e6), ("1g", 1e9)):
+        report.figure(f"nf{suffix}_{name}_db", measure.value_at_log_frequency(freq, nf, frequency))
+
+
+def post_noise(folder, options, report):
+    plot, nf = noise_figure(folder / "noise.raw", options.source_ohms)
+    freq = plot.scale()
+    report_noise_figure(report, freq, nf)
 
     contributions = {
         name: plot.power_density(name)
@@ -139,27 +147,38 @@ def post_noise(folder, options, report):
         report.note(f"all {len(shares)} devices add up to {sum(share for _, share in shares):.1%} of the output noise at {label}")
 
 
-def post_sparam(folder, options, report):
+def differential_sparameters(path):
+    """Frequency and mixed-mode Sdd of a four-port run, with its reference impedances."""
     names = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
-    plot = read_plot(folder / "sp.raw", ["frequency"] + names)
+    plot = read_plot(path, ["frequency"] + names)
     freq = plot.scale()
     sdd, z0 = measure.differential_two_port(freq, measure.s_matrix(plot.vector, 4))
-    report.note(f"differential references {z0[0, 0]:g} and {z0[0, 1]:g} ohm")
+    return freq, sdd, z0
 
+
+def report_sparameters(report, freq, sdd, suffix="", label=""):
     s11, s11_freq = measure.highest_in_band(freq, measure.db20(sdd[:, 0, 0]), 40e6, 1e9)
-    report.figure("s11_max_db", s11)
-    report.note(f"highest Sdd11 at {s11_freq / 1e6:.4g} MHz")
+    report.figure(f"s11{suffix}_max_db", s11)
+    report.note(f"highest Sdd11{label} at {s11_freq / 1e6:.4g} MHz")
 
     for name, values in (
-        ("k_min", measure.rollett_k(sdd)),
-        ("mu_min", measure.mu_factor(sdd)),
-        ("b1_min", measure.b1_factor(sdd)),
+        ("k", measure.rollett_k(sdd)),
+        ("mu", measure.mu_factor(sdd)),
+        ("b1", measure.b1_factor(sdd)),
     ):
         lowest, lowest_freq = measure.lowest_in_band(freq, values, 10e6, 10e9)
-        report.figure(name, lowest)
-        report.note(f"lowest {name.split('_')[0]} at {lowest_freq / 1e6:.4g} MHz")
+        report.figure(f"{name}{suffix}_min", lowest)
+        report.note(f"lowest {name}{label} at {lowest_freq / 1e6:.4g} MHz")
 
-    report.figure("s21_500m_db", measure.value_at_log_frequency(freq, measure.db20(sdd[:, 1, 0]), 500e6))
+    s21 = measure.value_at_log_frequency(freq, measure.db20(sdd[:, 1, 0]), 500e6)
+    report.figure(f"s21{suffix}_500m_db", s21)
+    return s21
+
+
+def post_sparam(folder, options, report):
+    freq, sdd, z0 = differential_sparameters(folder / "sp.raw")
+    report.note(f"differential references {z0[0, 0]:g} and {z0[0, 1]:g} ohm")
+    report_sparameters(report, freq, sdd)
 
 
 def post_iip3(folder, options, report):
@@ -169,7 +188,7 @@ def post_iip3(folder, options, report):
 
     levels = {}
     for run, input_dbm in (("low", options.low_dbm), ("high", options.high_dbm)):
-        plot = read_plot(folder / f"iip3_{run}.raw", ["time", "outp", "outn"])
+        plot = read_plot(folder / f"{options.prefix}_{run}.raw", ["time", "outp", "outn"])
         vout = np.real(differential(plot, "outp", "outn"))
         fundamental, im3 = measure.two_tone_levels(plot.scale(), vout, TONE_LOW, TONE_HIGH, window)
         levels[run] = (input_dbm, fundamental, im3)
@@ -239,6 +258,81 @@ def post_function(folder, options, report):
     power = plot.real("vsupply") * plot.real("isupply")
     report.figure("power_mw", measure.time_average(time, power, end - window, end) * 1e3)
     report.figure("supply_ma", measure.time_average(time, plot.real("isupply"), end - window, end) * 1e3)
+
+
+# Gain step. Each deck runs the LNA in full gain, then in low gain.
+
+
+def post_noise_low(folder, options, report):
+    curves = {}
+    for mode in ("full", "low"):
+        plot, nf = noise_figure(folder / f"noise_{mode}.raw", options.source_ohms)
+        curves[mode] = (plot.scale(), nf)
+    freq, nf_low = curves["low"]
+    report_noise_figure(report, freq, nf_low, "_low", " in low gain")
+
+    freq_full, nf_full = curves["full"]
+    rise = measure.value_at_log_frequency(freq, nf_low, 500e6) - measure.value_at_log_frequency(freq_full, nf_full, 500e6)
+    report.figure("nf_full_max_db", measure.highest_in_band(freq_full, nf_full, 40e6, 1e9)[0])
+    report.figure("nf_rise_500m_db", rise)
+
+
+def post_sparam_low(folder, options, report):
+    freq, sdd, _ = differential_sparameters(folder / "sp_full.raw")
+    s21_full = measure.value_at_log_frequency(freq, measure.db20(sdd[:, 1, 0]), 500e6)
+    freq, sdd, _ = differential_sparameters(folder / "sp_low.raw")
+    s21_low = report_sparameters(report, freq, sdd, "_low", " in low gain")
+    report.figure("s21_step_db", s21_full - s21_low)
+
+
+def post_gain_change(folder, options, report):
+    after = options.after_ns * 1e-9
+    window = options.window_ns * 1e-9
+    period = 1 / FUNCTION_TONE
+
+    settled, changed, power, excursion = {}, {}, {}, {}
+    for run in ("up", "down"):
+        needed = ["time", "inp", "inn", "outp", "outn", "vsupply", "isupply", "change_time"]
+        plot = read_plot(folder / f"gain_change_{run}.raw", needed)
+        time = plot.scale()
+        change = constant(plot, "change_time")
+        vin = np.real(differential(plot, "inp", "inn"))
+        vout = np.real(differential(plot, "outp", "outn"))
+
+        def gain_db(end):
+            pin = measure.tone_phasors(time, vin, [FUNCTION_TONE], window, end)[0]
+            pout = measure.tone_phasors(time, vout, [FUNCTION_TONE], window, end)[0]
+            if pin == 0:
+                raise MeasurementError(f"gain_change_{run}.raw: no 500 MHz tone at the input pins")
+            return measure.db20(abs(pout) / abs(pin))
+
+        settled[run] = gain_db(change)
+        changed[run] = gain_db(change + after + window)
+        supply = plot.real("vsupply") * plot.real("isupply")
+        power[run] = measure.time_average(time, supply, change - window, change)
+        common = (plot.real("outp") + plot.real("outn")) / 2
+        reference = measure.time_average(time, common, change - window, change)
+        excursion[run] = measure.largest_excursion(time, common, period, reference, change - window, time[-1])
+
+    # The up run starts in full gain and ends in low gain, where the down run starts.
+    errors = {"up": changed["up"] - settled["down"], "down": changed["down"] - settled["up"]}
+    for run, label in (("up", "to low gain"), ("down", "to full gain")):
+        report.note(
+            f"{label}: {errors[run]:+.3f} dB from the settled gain and {excursion[run] * 1e3:.2f} mV of output common mode"
+            f" {after * 1e6:g} us after the change"
+        )
+    report.figure("settle_error_db", max(abs(error) for error in errors.values()))
+    report.figure("cm_excursion_mv", max(excursion.values()) * 1e3)
+    report.figure("step_db", settled["up"] - settled["down"])
+    report.figure("power_full_mw", power["up"] * 1e3)
+    report.figure("power_low_mw", power["down"] * 1e3)
+
+
+def post_off_low(folder, options, report):
+    plot = read_plot(folder / "off_low.raw", ["time", "isupply"])
+    time = plot.scale()
+    end = time[-1]
+    report.figure("off_ua", measure.time_average(time, plot.real("isupply"), end / 2, end) * 1e6)
 
 
 def post_startup(folder, options, report):
@@ -372,6 +466,10 @@ BENCHES = {
     "supply": post_supply,
     "mismatch": post_mismatch,
     "loops": post_loops,
+    "noise_low": post_noise_low,
+    "sparam_low": post_sparam_low,
+    "gain_change": post_gain_change,
+    "off_low": post_off_low,
 }
 
 
@@ -401,19 +499,21 @@ def parser():
 
     top = argparse.ArgumentParser(prog="python3 -m pigwide.post", description="Print a bench's figures as 'name = number'.")
     benches = top.add_subparsers(dest="bench", required=True)
-    for name in ("ac", "sparam", "kick", "kick_feed", "kick_feed100", "supply", "mismatch"):
+    for name in ("ac", "sparam", "sparam_low", "kick", "kick_feed", "kick_feed100", "supply", "mismatch", "off_low"):
         benches.add_parser(name, parents=[common])
 
     loops = benches.add_parser("loops", parents=[common])
     loops.add_argument("--dc-hz", type=float, default=1.0, help="frequency at which the DC loop gain is read")
 
-    noise = benches.add_parser("noise", parents=[common])
-    noise.add_argument("--source-ohms", type=float, default=75.0)
+    for name in ("noise", "noise_low"):
+        noise = benches.add_parser(name, parents=[common])
+        noise.add_argument("--source-ohms", type=float, default=75.0)
 
     iip3 = benches.add_parser("iip3", parents=[common])
     iip3.add_argument("--low-dbm", type=float, required=True, help="available power per tone of the low run")
     iip3.add_argument("--high-dbm", type=float, required=True, help="available power per tone of the high run")
     iip3.add_argument("--window-ns", type=float, default=200.0)
+    iip3.add_argument("--prefix", default="iip3", help="raw files PREFIX_low.raw and PREFIX_high.raw, by input level")
 
     # whole periods of every tone, as the decks keep them
     sweep_iip3 = benches.add_parser("sweep_iip3", parents=[common])
@@ -423,6 +523,10 @@ def parser():
 
     function = benches.add_parser("function", parents=[common])
     function.add_argument("--window-ns", type=float, default=20.0)
+
+    gain_change = benches.add_parser("gain_change", parents=[common])
+    gain_change.add_argument("--after-ns", type=float, default=1000.0, help="time after the change at which the gain is read")
+    gain_change.add_argument("--window-ns", type=float, default=20.0)
 
     startup = benches.add_parser("startup", parents=[common])
     startup.add_argument("--events", type=seconds_list, required=True, help="event times in seconds, t1,t2,...")
