@@ -29,7 +29,7 @@ set filetype=binary
 save i(vsupply) v(vdd_lna)
 alter lfeed = 1e-15
 alter rfeed = 1e-3
-ac dec 40 100k 5g
+ac dec 40 1k 5g
 let ysupply = -i(vsupply) / v(vdd_lna)
 settype admittance ysupply
 write supply.raw ysupply

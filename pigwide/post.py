@@ -16,6 +16,7 @@ TONE_HIGH = 460e6
 FUNCTION_TONE = 500e6
 LOOPS = ("m4", "m5")
 SUPPLY_SPOTS = (("1m", 1e6), ("5m", 5e6), ("25m", 25e6), ("100m", 100e6))
+SUPPLY_LOW_SPOTS = (("10k", 10e3), ("50k", 50e3), ("200k", 200e3))
 
 
 class Report:
@@ -304,6 +305,13 @@ def post_supply(folder, options, report):
     for label, frequency in SUPPLY_SPOTS:
         report.figure(f"yre_{label}_ms", measure.value_at_log_frequency(freq, conductance, frequency) * 1e3)
     report.note(f"lowest supply conductance at {lowest_freq / 1e6:.4g} MHz")
+
+    # from 1 kHz, across the hand-over between the M4 loop and the shunt
+    lowest, lowest_freq = measure.lowest_in_band(freq, conductance, 1e3, 5e9)
+    report.figure("yre_min_1k_ms", lowest * 1e3)
+    for label, frequency in SUPPLY_LOW_SPOTS:
+        report.figure(f"yre_{label}_ms", measure.value_at_log_frequency(freq, conductance, frequency) * 1e3)
+    report.note(f"lowest supply conductance from 1 kHz at {lowest_freq / 1e3:.4g} kHz")
 
 
 def post_kick_feed(folder, options, report):

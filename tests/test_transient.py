@@ -5,7 +5,7 @@ import pytest
 
 from pigwide import measure
 from pigwide.measure import MeasurementError
-from support import post_figures, run_ngspice
+from support import post_figures, run_ngspice, run_post
 
 
 def jittered_time(end, step, seed=1):
@@ -152,20 +152,39 @@ def test_kick_bench_on_known_rings(tmp_path):
     assert found == {"ring_mv": pytest.approx(1.0, rel=2e-3)}
 
 
+def supply_conductance_ms(frequency):
+    """The supply admittance of kick_ring.sp: 1 kohm, -2 mS, a series RC and a negative series RLC."""
+    omega = 2 * np.pi * frequency
+    omega_c = omega * 10e-12
+    branch = 1e3 * omega_c**2 * 200 / (1 + (omega_c * 200) ** 2)
+    reactance = omega * 6.366e-3 - 1 / (omega * 1.592e-9)
+    dip = 1e3 * -1e3 / (1e3**2 + reactance**2)
+    return 1.0 - 2.0 + branch + dip
+
+
 def test_supply_bench_on_a_known_admittance(tmp_path):
     run_ngspice("kick_ring.sp", tmp_path)
     found, stdout = post_figures("supply", "--dir", tmp_path)
 
-    # 1 kohm, -2 mS and a series RC of 200 ohm and 10 pF, lowest at 1 MHz
-    def conductance_ms(frequency):
-        omega_c = 2 * np.pi * frequency * 10e-12
-        return 1.0 - 2.0 + 1e3 * omega_c**2 * 200 / (1 + (omega_c * 200) ** 2)
-
-    assert found.pop("yre_min_ms") == pytest.approx(conductance_ms(1e6), rel=1e-6)
+    # above 1 MHz the lowest is at 1 MHz, from 1 kHz it is the dip at 50 kHz
+    assert found.pop("yre_min_ms") == pytest.approx(supply_conductance_ms(1e6), rel=1e-6)
     for label, frequency in (("1m", 1e6), ("5m", 5e6), ("25m", 25e6), ("100m", 100e6)):
-        assert found.pop(f"yre_{label}_ms") == pytest.approx(conductance_ms(frequency), rel=2e-3)
+        assert found.pop(f"yre_{label}_ms") == pytest.approx(supply_conductance_ms(frequency), rel=2e-3)
+    grid = 10 ** (3 + np.arange(0, 6 * 20 + 1) / 20)
+    assert found.pop("yre_min_1k_ms") == pytest.approx(min(supply_conductance_ms(grid)), rel=1e-5)
+    assert supply_conductance_ms(50e3) == pytest.approx(-2.0, rel=1e-3)
+    for label, frequency in (("10k", 10e3), ("50k", 50e3), ("200k", 200e3)):
+        assert found.pop(f"yre_{label}_ms") == pytest.approx(supply_conductance_ms(frequency), rel=2e-3)
     assert found == {}
     assert "lowest supply conductance at 1 MHz" in stdout
+    assert "lowest supply conductance from 1 kHz at 50.12 kHz" in stdout
+
+
+def test_supply_bench_needs_the_band_from_1_khz(tmp_path):
+    run_ngspice("kick_ring.sp", tmp_path, {"ac dec 20 1e3 10e9": "ac dec 20 1e5 10e9"})
+    result = run_post("supply", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "band (Hz) start 1000 is outside the data" in result.stderr
 
 
 def test_kick_feed_bench_on_its_own_run(tmp_path):
