@@ -87,8 +87,8 @@ Operating conditions
    * - Load
      - 0.5 pF and 2 kohm (AC-coupled) on each output
    * - Supply network
-     - any passive network with no resonance of over 50 ohm below 300 kHz
-       (see Supply below)
+     - any passive network with no resonance of over 30 ohm from 10 kHz to
+       300 kHz (see Supply below)
 
 Performance
 -----------
@@ -120,12 +120,22 @@ Supply
 
 The real part of the supply pin's admittance is positive from 1 MHz to 5 GHz
 at every corner, +21.8 mS at least (fast_cold, near 20 MHz), and +19.1 mS at
-least in each of 30 mismatch samples at tt. Below about 300 kHz, where the M4
-bias loop and the shunt hand the common mode over to each other, it is
-negative, down to -20 mS at 100 kHz (fast_cold) and -15 mS at tt. A supply
-network is therefore stable with the LNA if its resonances lie above 300 kHz,
-or if its impedance below 300 kHz stays under 50 ohm, which an ordinary
-regulator output and its decoupling meet. The figure below is from the supply
+least in each of 30 mismatch samples at tt. From about 15 kHz to 300 kHz,
+where the M4 bias loop and the shunt hand the common mode over to each other,
+it is negative at every corner. It is lowest near 50 kHz: -25.4 mS at
+fast_cold, -21.6 mS at tt, -11.7 mS at slow_cold, -11.0 mS at slow_hot and
+-2.1 mS at fast_hot (supply bench from 1 kHz, whole LNA extracted). Below
+10 kHz it is positive again, +3.2 mS or more.
+
+The inverse of -25.4 mS is 39 ohm, so a supply network must keep its
+impedance well under that from 10 kHz to 300 kHz, and we ask for 30 ohm. An
+ordinary regulator output with its decoupling meets this. An LC filter does
+not when it resonates in that band with some Q: 10 uH with 1 uF resonates at
+50 kHz with 3.2 ohm of characteristic impedance, about 95 ohm at a Q of 30,
+and will oscillate with the LNA at fast_cold. Damp such a filter (a series
+resistor of about 3 ohm with its capacitor brings its Q near 1), or move its
+resonance above 300 kHz. This rule comes from the AC figures, and no
+transient was run with such a filter. The figure below is from the supply
 bench on the extracted LNA at every corner (``make plots``).
 
 .. image:: supply_corners.png
@@ -214,8 +224,8 @@ Open items
 
 These figures are open and listed in ``signoff/pending``:
 
-- The supply conductance is negative below about 300 kHz (-20 mS at 100 kHz),
-  outside the 1 MHz to 5 GHz of its row.
+- The supply conductance is negative from about 15 kHz to 300 kHz (-25.4 mS
+  at 54 kHz, fast_cold), outside the 1 MHz to 5 GHz of its row.
 - NF at tt misses the 3.0 dB stretch row, and the common-mode conversion
   misses the -30 dB stretch row.
 - The switchable 6 dB gain step is not designed.

@@ -296,8 +296,9 @@ stage with its gate apart from the stack.
 
 Two loops now act on the centre. Below about 70 kHz the M4 loop holds it, and
 above about 100 kHz the shunt does. The shunt's lower corner (500 kohm with
-XCS) is placed at the M4 loop's corner, so that the two hand over without a
-resonance. At the top the loop crosses over near 300 to 500 MHz, where the
+XCS) is placed near the M4 loop's corner, which keeps both loops' margins
+(``doc/failures.rst``), but the supply pin is not passive where they hand over
+(below). At the top the loop crosses over near 300 to 500 MHz, where the
 amplifier has rolled off, and 10 ohm (XRZ1 to XRZ10) in series with the
 centre decoupling damps it. The decoupling is now an accumulation-mode PMOS
 with its n-well on vss, which keeps its capacitance at slow_cold, where the
@@ -343,10 +344,214 @@ at slow_hot went from 4.29 to 4.31 dB, because M5 and M6 carry less current.
      - 16.2 dB (fast_hot)
      - 15.6 dB (fast_hot)
 
-Below about 300 kHz, where the M4 loop and the shunt hand over, the real part
-is still negative, down to -20 mS at 100 kHz at fast_cold (supply bench). That
-is under the 1 MHz to 5 GHz of the supply_conductance row and is listed in
-``signoff/pending``.
+Below 300 kHz, where the M4 loop and the shunt hand over, the real part is
+still negative. The supply bench now starts at 1 kHz and prints the lowest
+conductance from 1 kHz to 5 GHz (yre_min_1k_ms) beside the row's figure from
+1 MHz (yre_min_ms), with spot figures at 10, 50 and 200 kHz. On the whole LNA
+extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest, 1 kHz to 5 GHz
+     - At 10 kHz
+     - At 200 kHz
+     - Lowest, 1 MHz to 5 GHz
+   * - tt
+     - -21.6 mS at 45 kHz
+     - +7.8 mS
+     - -6.6 mS
+     - +25.6 mS
+   * - slow_hot
+     - -11.0 mS at 34 kHz
+     - +3.4 mS
+     - +2.3 mS
+     - +30.4 mS
+   * - slow_cold
+     - -11.7 mS at 34 kHz
+     - +3.2 mS
+     - +1.6 mS
+     - +31.8 mS
+   * - fast_cold
+     - -25.4 mS at 54 kHz
+     - +12.9 mS
+     - -9.2 mS
+     - +21.8 mS
+   * - fast_hot
+     - -2.1 mS at 48 kHz
+     - +10.4 mS
+     - +13.1 mS
+     - +44.1 mS
+
+We traced it with the held bench again, now from 1 kHz with 1 mF holds
+(``signoff sim signoff/lna.toml held --at hold_gs=1m``), on the whole LNA
+extracted at commit e80bfc2. The held bench runs on the extracted LNA only,
+because its inner nodes carry the extraction's names. Each figure is the real
+part of the supply admittance in mS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node held
+     - Corner
+     - 1 kHz
+     - 10 kHz
+     - 50 kHz
+     - 100 kHz
+     - 300 kHz
+     - 1 MHz
+     - Lowest, 1 kHz to 1 MHz
+   * - none
+     - tt
+     - +9.2
+     - +7.8
+     - -21.5
+     - -15.3
+     - +2.4
+     - +53.7
+     - -21.6
+   * - RL2 centre to vss
+     - tt
+     - -4.7
+     - -5.3
+     - -5.4
+     - -3.0
+     - +11.0
+     - +59.1
+     - -6.0
+   * - M4 gates to vdd
+     - tt
+     - +27.2
+     - +38.7
+     - +36.5
+     - +36.0
+     - +36.7
+     - +39.9
+     - +22.0
+   * - sink gate (gs)
+     - tt
+     - +9.2
+     - +7.6
+     - +1.5
+     - -7.2
+     - -71.0
+     - -147
+     - -151
+   * - amplifier gate (gc)
+     - tt
+     - +6.5
+     - +2.6
+     - -17.9
+     - -14.4
+     - +2.6
+     - +53.8
+     - -17.9
+   * - amplifier output (x)
+     - tt
+     - +9.3
+     - +8.5
+     - +3.1
+     - -5.9
+     - -68.5
+     - -107
+     - -122
+   * - M5 gates
+     - tt
+     - +5.4
+     - -3.9
+     - +59.3
+     - +62.7
+     - +61.9
+     - +70.2
+     - -3.9
+   * - none
+     - fast_cold
+     - +13.1
+     - +12.9
+     - -25.2
+     - -20.0
+     - +0.9
+     - +66.6
+     - -25.4
+   * - RL2 centre to vss
+     - fast_cold
+     - -7.6
+     - -8.0
+     - -8.1
+     - -5.2
+     - +10.4
+     - +72.4
+     - -8.7
+   * - M4 gates to vdd
+     - fast_cold
+     - +27.5
+     - +49.5
+     - +46.6
+     - +45.8
+     - +46.8
+     - +53.0
+     - +20.5
+   * - sink gate (gs)
+     - fast_cold
+     - +13.1
+     - +11.5
+     - +5.1
+     - -3.3
+     - -63.0
+     - -124
+     - -136
+   * - amplifier gate (gc)
+     - fast_cold
+     - +9.6
+     - +5.9
+     - -20.2
+     - -18.5
+     - +1.2
+     - +66.7
+     - -21.2
+   * - amplifier output (x)
+     - fast_cold
+     - +13.1
+     - +12.4
+     - +7.0
+     - -1.5
+     - -60.1
+     - -89.5
+     - -113
+   * - M5 gates
+     - fast_cold
+     - +6.4
+     - -4.8
+     - +70.3
+     - +79.6
+     - +77.2
+     - +83.1
+     - -6.0
+
+With the shunt switched off (gs or x held) the pin is passive up to about 50
+kHz, because the M4 loop holds the centre and the M4 gates follow vdd through
+it. The dip is therefore made where the shunt takes the centre over. Holding
+the centre itself does not remove it, though. Below the RB4 and C4 corner the
+M4 gates follow the held centre, and above it C4 holds them to the pins, so a
+ripple v drives gm4 v into csp and csn, which rise by about 4.6 v (held bench
+at 10 kHz, tt, with csp printed). M6 loses current, and below the M5 loop's
+crossover (about 0.8 MHz) M5 follows it, so the current leaves the pin. That
+leaves about -5 mS at tt and -8 mS at fast_cold wherever the centre is held
+under 100 kHz, while the slow corners and fast_hot stay positive (+3.3 mS or
+more at slow_cold and +19.7 mS or more at fast_hot with the centre held).
+Between the M4 loop and the shunt the two branches also resonate near 50 kHz,
+which takes tt and fast_cold to -22 and -25 mS. Holding the M4 gates to vdd
+removes the dip, and holding the M5 gates leaves only -4 to -6 mS near 10 kHz.
+
+The shunt's lower corner was moved down and up, the M4 loop was made ten times
+faster, and the M4 gates and the shunt's amplifier load were given vdd
+references. The best, the shunt's corner ten times lower with RB4 at 15 kohm,
+reached -5.6 mS at tt and -7.3 mS at fast_cold on the schematic, at the held
+centre's figure, and none was kept (``doc/failures.rst``). The design is
+therefore unchanged, the supply_conductance rows keep their band from 1 MHz,
+and ``signoff/pending`` lists the band below it. The datasheet gives the supply
+network rule that this leaves.
 
 The "with the shunt" figures are from one sign-off run of ``signoff/lna.toml``,
 and the others from the run before the shunt. With XCS landed on the replica's

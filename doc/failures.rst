@@ -308,3 +308,64 @@ The first drawing of the shunt failed Magic's met4.5b and KLayout's m4.5ab in
 one place. The 4.3 um wide cmcs pad for the top cell's sense join lay 0.35 um
 from the g1p channel, and met4 wider than 3 um needs 0.4 um. The pad's edge now
 lies 0.45 um from the channel (``signoff/lna_core.toml``).
+
+Supply conductance negative below 300 kHz
+-----------------------------------------
+
+With the supply bench started at 1 kHz, the real part of the supply admittance
+is negative near 50 kHz at every corner, from about 15 kHz to 300 kHz at
+fast_cold and tt. Its lowest is -25.4 mS at fast_cold, -21.6 mS at tt, -11.7
+and -11.0 mS at the slow corners and -2.1 mS at fast_hot (supply bench, whole
+LNA extracted). A board filter of
+a few microhenries and a microfarad, resonating there with a Q of 30, has a
+resonant impedance of 50 to 100 ohm, more than the 39 ohm that -25.4 mS
+stands, and would oscillate with it.
+
+Held-node runs (``doc/design.rst``, Supply port) traced it to the RL2 centre
+being held while the M4 gates sit at the pins' potential. Below the RB4 and C4
+corner the M4 gates follow the centre, and above it C4 holds them to the pins,
+so wherever the shunt holds the centre, a ripple v drives gm4 v into csp and
+csn, which rise by about 4.6 v at 10 kHz. M6 then loses current, and below
+its crossover (about 0.8 MHz) the M5 loop makes M5 follow, so that current
+leaves the pin. With the centre held by 1 mF from 1 kHz up, the conductance is
+-4.7 to -6.0 mS at tt and -7.6 to -8.7 mS at fast_cold from 1 kHz to 50 kHz.
+No placement of the shunt's corner can therefore bring those two corners to
+0 S, and today's placement adds a resonance of the M4 branch (a resistance
+with an inductance above its corner) with the shunt (a resistance with a
+series capacitance below its corner) near 50 kHz.
+
+These attempts were each run on the schematic with the supply and loops
+benches at tt and fast_cold (today's design gives -21.9 and -25.5 mS there on
+the schematic), and none was kept:
+
+- The shunt's lower corner ten times lower, XRBS and XRCG at 5 Mohm (5.4 mm
+  each): -10.2 and -11.2 mS, lowest from 10 kHz to 50 kHz. The M4 loop then
+  crosses at 3.3 kHz with 93 degrees or more, and the shunt loop keeps
+  72 degrees. XRBS alone at 5 Mohm gave -10.9 and -12.2 mS.
+- The M4 loop ten times faster, RB4 at 15 kohm (a corner near 700 kHz):
+  -7.9 and -10.0 mS, with 92 degrees or more on the M4 loop. NF at 40 MHz rose
+  by 0.07 dB at tt (3.35 to 3.42 dB, now the highest of the band there) and
+  0.06 dB at slow_hot (noise bench, schematic). With XRBS at 100 kohm as well,
+  so that the shunt's corner stays under the faster loop's, the dip moved to
+  200 kHz and reached -12.3 and -14.0 mS. With the shunt's corner ten times
+  lower instead, it came to -5.6 and -7.3 mS, close to the held centre's.
+- The M4 gates biased from the centre through an RC filter returned to vdd
+  (5 Mohm or 0.5 Mohm with 26 or 77 pF of PMOS capacitance), so that they
+  follow vdd above the filter's corner (0.4 to 12 kHz). The filter's pole, the
+  RB4 and C4 pole and the shunt's series capacitance left the M4 loop with -8
+  to +11 degrees and the shunt's lower crossing with -8 to +9, so none of the
+  four filters is stable, whatever the AC conductance shows.
+- The shunt amplifier's PMOS load given a gate line filtered to vss (500 kohm
+  and 28 pF), so that a rising vdd pushes more current into x and the shunt
+  pulls the centre below vss. It raised the lowest conductance from 1 MHz to
+  5 GHz from +20.7 to +27.6 mS at tt and from +14.4 to +23.4 mS at fast_cold,
+  and 200 kHz from -8.3 to +0.2 mS at tt, but the dip near 50 kHz went to
+  -25.4 and -30.5 mS, because there the M4 gates follow the centre down and
+  M4 injects more. With the shunt's corner ten times lower it gave -8.8 and
+  -11.7 mS.
+
+Holding the M5 gates made the conductance +39 mS or more from 30 kHz to
+300 kHz (held bench, tt and fast_cold), so the next place to look is the
+output stage, whose M5 loop carries M6's lost current to the pin. The row
+``supply_conductance_low_frequencies`` stays in ``signoff/pending`` with the
+figures above.

@@ -51,7 +51,7 @@ def s11_curve(path):
 def supply_curve(path):
     plot = read_plot(path, ["frequency", "ysupply"])
     freq = plot.scale()
-    band = (freq >= 1e6) & (freq <= 5e9)
+    band = (freq >= 1e3) & (freq <= 5e9)
     return freq[band], 1e3 * plot.vector("ysupply").real[band]
 
 

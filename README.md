@@ -83,9 +83,9 @@ conductance row).
 
 The core holds an active shunt (`spice/lna_shunt.spice`) that holds the
 common-source pair's common mode at AC ground, so that the supply pin is a
-positive conductance from 1 MHz to 5 GHz at every corner. Below about 300 kHz
-it is still negative (-20 mS at 100 kHz, fast_cold), which `signoff/pending`
-lists. `doc/design.rst` (Supply port) explains the cause and the shunt.
+positive conductance from 1 MHz to 5 GHz at every corner. From about 15 kHz
+to 300 kHz it is still negative (-25.4 mS near 54 kHz, fast_cold), which
+`signoff/pending` lists. `doc/design.rst` (Supply port) explains the cause and the shunt.
 
 The curves are from the ac and noise benches on the extracted LNA, plotted by
 `make plots`, and the layout by `make layout-plot`. The datasheet has the rest
