@@ -132,7 +132,7 @@ impedance well under that from 10 kHz to 300 kHz, and we ask for 30 ohm. An
 ordinary regulator output with its decoupling meets this. An LC filter does
 not when it resonates in that band with some Q: 10 uH with 1 uF resonates at
 50 kHz with 3.2 ohm of characteristic impedance, about 95 ohm at a Q of 30,
-and will oscillate with the LNA at fast_cold. Damp such a filter (a series
+and would oscillate with the LNA at fast_cold. Damp such a filter (a series
 resistor of about 3 ohm with its capacitor brings its Q near 1), or move its
 resonance above 300 kHz. This rule comes from the AC figures, and no
 transient was run with such a filter. The figure below is from the supply
