@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sweep gm/ID, ID/W, fT, gm ro and drain noise of nfet_01v8 and pfet_01v8 at each corner."""
+"""Sweep gm/ID, ID/W, fT, gm ro, drain noise and switch resistance of nfet_01v8 and pfet_01v8 at each corner."""
 import argparse
 import concurrent.futures
 import csv
@@ -57,6 +57,11 @@ def deck(corner, device):
             instance = f"@m.xm{index}.m{model}"
             body.append(f"echo point {index} {vgs} $&{instance}[id] $&{instance}[gm] "
                         f"$&{instance}[gds] $&{instance}[cgg]")
+        # channel conductance at zero drain voltage, for switches
+        body.append("alter vd dc = 0\nop")
+        for index in range(len(LENGTHS)):
+            body.append(f"echo triode {index} {vgs} $&@m.xm{index}.m{model}[gds]")
+        body.append(f"alter vd dc = {sign * VDS}")
         for index in range(len(LENGTHS)):
             noise_name = f"onoise.m.xm{index}.m{model}"
             body.append(f"noise v(nout{index}) vg lin 1 40meg 40meg 1")
@@ -75,18 +80,21 @@ def run(corner, device, folder):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {path}:\n{result.stderr[-2000:]}")
-    points, noise = {}, {}
+    points, noise, triode = {}, {}, {}
     for line in result.stdout.splitlines():
         fields = line.split()
         if len(fields) == 7 and fields[0] == "point":
             points[(int(fields[1]), float(fields[2]))] = [abs(float(x)) for x in fields[3:]]
+        elif len(fields) == 4 and fields[0] == "triode":
+            triode[(int(fields[1]), float(fields[2]))] = abs(float(fields[3]))
         elif len(fields) == 3 and fields[0] == "noise":
             key = (int(fields[1]), float(fields[2]))
             noise[key] = []
         elif len(fields) == 3 and fields[0].startswith("onoise.") and fields[1] == "=":
             noise[key].append(float(fields[2]) / 1e6)
     complete = all(len(values) == 2 for values in noise.values())
-    if len(points) != len(LENGTHS) * len(VGS_POINTS) or len(noise) != len(points) or not complete:
+    if (len(points) != len(LENGTHS) * len(VGS_POINTS) or len(noise) != len(points) or len(triode) != len(points)
+            or not complete):
         raise RuntimeError(f"{path}: expected {len(LENGTHS) * len(VGS_POINTS)} points, "
                            f"read {len(points)} and {len(noise)} noise")
     temp_kelvin = CORNERS[corner][1] + 273.15
@@ -102,6 +110,7 @@ def run(corner, device, folder):
             "gamma": thermal ** 2 / (4 * BOLTZMANN * temp_kelvin * gm),
             "flicker_40m_over_thermal": (flicker / thermal) ** 2,
             "cgg_ff_um": 1e15 * cgg / WIDTH,
+            "ron_ohm_um": WIDTH / triode[(index, vgs)],
         })
     return rows
 
