@@ -5,8 +5,8 @@ pigwide bias block: start-up and enable of the drawn bias block, loaded by the c
 * fixture.inc instantiates an lna: here the core's schematic biased by the bias block under
 * test, joined as in spice/lna.spice (vb4 and sense to cmcs, vb5 to cmout). vbias reads the bias
 * block's own supply current.
-.subckt lna inp inn outp outn en vdd vss
-xcore inp inn outp outn en vb_cg vb_cs vb_casc cmcs cmcs cmcs cmout cmout vdd vss lna_core
+.subckt lna inp inn outp outn en gain_low vdd vss
+xcore inp inn outp outn en gain_low vb_cg vb_cs vb_casc cmcs cmcs cmcs cmout cmout vdd vss lna_core
 vbias vdd vdd_bias 0
 xbias en vb_cg vb_cs vb_casc vdd_bias vss lna_bias
 .ends lna
@@ -16,6 +16,7 @@ xbias en vb_cg vb_cs vb_casc vdd_bias vss lna_bias
 * final current.
 vsupply supply 0 dc 0 pwl(0 0 10u {vdd})
 venable enable 0 dc 0 pwl(0 0 10u {vdd} 70u {vdd} 70.001u 0 90u 0 90.001u {vdd})
+vgain gain 0 dc 0
 vsource source 0 dc 0
 vcm ctap 0 dc 0
 xbalun source ctap inp inn balun

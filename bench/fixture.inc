@@ -1,8 +1,9 @@
 * pigwide testbench fixture
 .include loads.inc
 
-* supply feed, enable and the LNA
+* supply feed, enable, gain step and the LNA
 lfeed supply feed 1n
 rfeed feed vdd_lna 0.2
 renable enable en 1k
-xlna inp inn outp outn en vdd_lna 0 lna
+rgain gain gain_low 1k
+xlna inp inn outp outn en gain_low vdd_lna 0 lna

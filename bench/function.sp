@@ -8,6 +8,7 @@ pigwide function: 500 MHz tone in transient
 
 vsupply supply 0 dc {vdd}
 venable enable 0 dc {vdd}
+vgain gain 0 dc 0
 vsource source 0 dc 0 sin(0 {tone_volts} 500meg)
 vcm ctap 0 dc 0
 xbalun source ctap inp inn balun

@@ -7,6 +7,7 @@ pigwide held: supply admittance with one node held at AC ground
 .param hold_cmcs=1e-18 hold_ohm=1e-3 hold_g5=1e-18 hold_g2=1e-18 hold_g4=1e-18
 vsupply supply 0 dc {vdd} ac 1
 venable enable 0 dc {vdd}
+vgain gain 0 dc 0
 vsource source 0 dc 0
 vcm ctap 0 dc 0
 xbalun source ctap inp inn balun

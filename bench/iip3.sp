@@ -8,6 +8,7 @@ pigwide iip3: two tones at 450 and 460 MHz, at two levels
 
 vsupply supply 0 dc {vdd}
 venable enable 0 dc {vdd}
+vgain gain 0 dc 0
 vtone_low source tone dc 0 sin(0 {tone_volts} 450meg)
 vtone_high tone 0 dc 0 sin(0 {tone_volts} 460meg)
 vcm ctap 0 dc 0

@@ -5,18 +5,20 @@ pigwide loops: loop gain of the M4 and M5 self-bias loops and the shunt loop by 
 
 * The LNA as in spice/lna.spice, with cmcs, vb4 and sense, and cmout and vb5 left apart
 * for the probes below.
-xcore inp inn outp outn en vb_cg vb_cs vb_casc cmcs vb4 sense cmout vb5 vdd_lna 0 lna_core
+xcore inp inn outp outn en gain_low vb_cg vb_cs vb_casc cmcs vb4 sense cmout vb5 vdd_lna 0 lna_core
 xbias en vb_cg vb_cs vb_casc vdd_lna 0 lna_bias
 cwvbcg vb_cg 0 20f
 cwvbcs vb_cs 0 20f
 cwvbcasc vb_casc 0 20f
 
-* supply feed and enable
+* supply feed, enable and gain step
 vsupply supply 0 dc {vdd}
 lfeed supply feed 1n
 rfeed feed vdd_lna 0.2
 venable enable 0 dc {vdd}
+vgain gain 0 dc 0
 renable enable en 1k
+rgain gain gain_low 1k
 
 vsource source 0 dc 0
 vcm ctap 0 dc 0

@@ -6,6 +6,7 @@ pigwide mismatch: common-mode drive at the pins
 * in 75 ohm, and the tightly coupled halves pass the common mode to both pins.
 vsupply supply 0 dc {vdd}
 venable enable 0 dc {vdd}
+vgain gain 0 dc 0
 vsource source 0 dc 0
 vcm ctap 0 dc 0 ac 1
 xbalun source ctap inp inn balun

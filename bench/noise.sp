@@ -4,6 +4,7 @@ pigwide noise: noise figure from the 75 ohm source through the balun
 
 vsupply supply 0 dc {vdd}
 venable enable 0 dc {vdd}
+vgain gain 0 dc 0
 vsource source 0 dc 0 ac 1
 vcm ctap 0 dc 0
 xbalun source ctap inp inn balun

@@ -4,6 +4,7 @@ pigwide sparam: four-port S-parameters at the pins
 
 vsupply supply 0 dc {vdd}
 venable enable 0 dc {vdd}
+vgain gain 0 dc 0
 
 * input ports, with 1 H bias tees for the common-gate current
 vport1 inp 0 dc 0 ac 1 portnum 1 z0 37.5

@@ -8,6 +8,7 @@ pigwide startup: supply ramps, a supply dip and an en cycle from zero
 vsupply supply 0 dc 0 pwl(0 0 10u {vdd} 100u {vdd} 100.1u 0 101u 0 101.1u {vdd})
 venable enable 0 dc 0 pwl(0 0 10u {vdd} 100u {vdd} 100.1u 0 101u 0 101.1u {vdd}
 + 200u {vdd} 200.001u 0 230u 0 230.001u {vdd})
+vgain gain 0 dc 0
 vsource source 0 dc 0
 vcm ctap 0 dc 0
 xbalun source ctap inp inn balun

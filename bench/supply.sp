@@ -4,6 +4,7 @@ pigwide supply: admittance of the supply pin
 
 vsupply supply 0 dc {vdd} ac 1
 venable enable 0 dc {vdd}
+vgain gain 0 dc 0
 vsource source 0 dc 0
 vcm ctap 0 dc 0
 xbalun source ctap inp inn balun

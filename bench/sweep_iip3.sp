@@ -20,6 +20,7 @@ pigwide sweep_iip3: two tones at f and f + 10 MHz, at two levels
 
 vsupply supply 0 dc {vdd}
 venable enable 0 dc {vdd}
+vgain gain 0 dc 0
 vtone_low source tone dc 0 sin(0 {tone_volts} {tone_mhz*1meg})
 vtone_high tone 0 dc 0 sin(0 {tone_volts} {(tone_mhz+10)*1meg})
 vcm ctap 0 dc 0

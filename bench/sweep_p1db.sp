@@ -22,6 +22,7 @@ pigwide sweep_p1db: one tone at f, its available power stepped through compressi
 
 vsupply supply 0 dc {vdd}
 venable enable 0 dc {vdd}
+vgain gain 0 dc 0
 vsource source 0 dc 0 sin(0 {tone_volts} {tone_mhz*1meg})
 vcm ctap 0 dc 0
 xbalun source ctap inp inn balun

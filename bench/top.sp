@@ -4,6 +4,7 @@ pigwide top: differential gain at 500 MHz of the whole drawn LNA, through the ba
 
 vsupply supply 0 dc {vdd}
 venable enable 0 dc {vdd}
+vgain gain 0 dc 0
 vsource source 0 dc 0 ac 1
 vcm ctap 0 dc 0
 xbalun source ctap inp inn balun

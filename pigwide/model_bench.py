@@ -31,6 +31,8 @@ ROLES = {
     "m5": (NMOS, "xout_g5p", ("outp", "vss")),
     "m6": (PMOS, "csn", ("outp", "vdd")),
 }
+# The gain step splits M5 and M6: a switched segment has its source on a switch to the rail
+SEGMENTS = {"m5": ("xout_s5p", "vss"), "m6": ("xout_s6p", "vdd")}
 LOADS = {"rl1": ("cgp", "vdd"), "rl2": ("csp", "cmcs"), "rout": ("outp", "cmout")}
 # CX, and the coupling capacitors C1 and C4 whose ratio to the gate sets the Miller feedback
 CAPACITORS = {"cx": ("cgp", "csn"), "c1": ("xcs_g1p", "inp"), "c4": ("xcs_g4p", "inp")}
@@ -90,6 +92,30 @@ class Element:
         self.parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
 
 
+def flattened(blocks, name, prefix="", nets=None):
+    """The X lines of a subcircuit with every instance of another subcircuit in the netlist
+    expanded, named by their path (xcore.xcs.xm1p) as ngspice names them, so that a schematic
+    traces as its extraction does."""
+    ports, lines = blocks[name]
+    nets = nets or {port: port for port in ports}
+    found = []
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        element = Element(line)
+        outer = [nets.get(net, prefix + net) for net in element.nets]
+        if element.model in blocks:
+            inner = blocks[element.model][0]
+            if len(inner) != len(outer):
+                raise BenchError(f"{element.name}: {len(outer)} nets for the {len(inner)} ports of {element.model}")
+            found += flattened(blocks, element.model, f"{prefix}{element.name}.", dict(zip(inner, outer)))
+        else:
+            found.append(" ".join([prefix + element.name] + outer + [element.model]
+                                  + [word for word in words[1:] if "=" in word]))
+    return found
+
+
 def spice_number(text):
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg]?)", text.strip().lower())
     if not match:
@@ -109,9 +135,8 @@ class Core:
             self.leaf, self.path = "lna_core", "xlna.xcore"
         else:
             raise BenchError("the netlist holds neither lna nor lna_core")
-        ports, lines = blocks[self.leaf]
-        self.ports = set(ports)
-        self.elements = [Element(line) for line in lines if line.split()[0].lower().startswith("x")]
+        self.ports = set(blocks[self.leaf][0])
+        self.elements = [Element(line) for line in flattened(blocks, self.leaf)]
         self.names = self.trace()
 
     def net(self, name):
@@ -157,6 +182,19 @@ class Core:
                                           if out in e.nets[:2]], f"Rout's centre, {half}")
         for centre in ("cmcs", "cmout"):
             names[centre] = one([names.pop(f"{centre}_p"), names.pop(f"{centre}_n")], centre)
+
+        # switched segments: the device's other channel end is not the rail but a switch to it
+        for half, other in (("p", "n"), ("n", "p")):
+            out = f"out{half}"
+            for number, kind, gate, rail in (("5", NMOS, names[f"xout_g5{half}"], "vss"),
+                                             ("6", PMOS, names[f"cs{other}"], "vdd")):
+                sources = set(channel_other([e for e in mos if e.model == kind and e.nets[1] == gate], out)) - {rail}
+                if len(sources) > 1:
+                    raise BenchError(f"{self.leaf}: {len(sources)} source nets for M{number}'s switched segment, {half}")
+                for source in sources:
+                    if not any(e.model == kind and {e.nets[0], e.nets[2]} == {source, rail} for e in mos):
+                        raise BenchError(f"{self.leaf}: M{number}'s segment on {source} has no switch to {rail}, {half}")
+                    names[f"xout_s{number}{half}"] = source
         return names
 
     def probe(self, name):
@@ -164,19 +202,42 @@ class Core:
             return f"v({name})"
         return f"v({self.path}.{self.net(name)})"
 
+    def half_net(self, net, half):
+        if half == "n" and net[-1] in "pn":
+            net = other_half(net)
+        return net
+
+    def segment_source(self, role, half="p"):
+        """The switch node under the switched segment of M5 or M6, or None for an unsplit device."""
+        if role not in SEGMENTS:
+            return None
+        return self.names.get(self.half_net(SEGMENTS[role][0], half))
+
     def devices(self, role, half="p"):
+        """Every finger of a role in one half, the switched segment's too."""
         kind, gate, channel = ROLES[role]
-        if half == "n":
-            gate = other_half(gate) if gate else None
-            channel = tuple(other_half(net) if net[-1] in "pn" else net for net in channel)
-        gate = self.net(gate) if gate else None
-        channel = {self.net(net) for net in channel}
+        gate = self.net(self.half_net(gate, half)) if gate else None
+        channel = [self.net(self.half_net(net, half)) for net in channel]
+        channels = [set(channel)]
+        source = self.segment_source(role, half)
+        if source:
+            channels.append({channel[0], source})
         found = [element for element in self.elements
                  if element.model == kind and len(element.nets) == 4 and element.nets[0] != element.nets[2]
-                 and (gate is None or element.nets[1] == gate) and {element.nets[0], element.nets[2]} == channel]
+                 and (gate is None or element.nets[1] == gate) and {element.nets[0], element.nets[2]} in channels]
         if not found:
             raise BenchError(f"no device of {role} in {self.leaf}")
         return found
+
+    def switches(self, role, half="p"):
+        """The switch fingers under a role's switched segment, none for an unsplit device."""
+        source = self.segment_source(role, half)
+        if not source:
+            return []
+        kind = ROLES[role][0]
+        rail = SEGMENTS[role][1]
+        return [element for element in self.elements
+                if element.model == kind and len(element.nets) == 4 and {element.nets[0], element.nets[2]} == {source, rail}]
 
     def loads(self, name):
         ends = {self.net(net) for net in LOADS[name]}
@@ -259,7 +320,7 @@ def device_path(core, element):
 
 
 def lna_deck(core, header, netlist):
-    devices = [element for role in ROLES for half in "pn" for element in core.devices(role, half)]
+    devices = [element for role in ROLES for half in "pn" for element in core.devices(role, half) + core.switches(role, half)]
     nodes = [core.probe(name) for name in PINS + NODES] + [core.probe(other_half(name)) for name in PINS + NODES]
     saved = " ".join(nodes) + " i(vpinp) i(vpinn)"
     lines = ["pigwide model: the LNA in the benches' fixture", f".include {header}", f".include {netlist}",
@@ -270,11 +331,13 @@ def lna_deck(core, header, netlist):
         "lfeed supply feed 1n",
         "rfeed feed vdd_lna 0.2",
         "renable enable en 1k",
-        "xlna pinp pinn outp outn en vdd_lna 0 lna",
+        "rgain gain gain_low 1k",
+        "xlna pinp pinn outp outn en gain_low vdd_lna 0 lna",
         "vpinp inp pinp 0",
         "vpinn inn pinn 0",
         "vsupply supply 0 dc {vdd}",
         "venable enable 0 dc {vdd}",
+        "vgain gain 0 dc 0",
         "vsource source 0 dc 0 ac 1",
         "vcm ctap 0 dc 0",
         "xbalun source ctap inp inn balun",
@@ -300,26 +363,52 @@ def lna_deck(core, header, netlist):
     return "model_lna.sp", lines
 
 
+def printed_values(core, values, element):
+    device = device_path(core, element).lower()
+    try:
+        return {value: values[f"{device}[{value}]"] for value in DEVICE_VALUES}
+    except KeyError as missing:
+        raise BenchError(f"the op printed no {missing} for {element.name}") from None
+
+
+def degeneration(core, values, role, half):
+    """The factor by which the switch under a switched segment lowers the segment's gm, gmbs and
+    gds: 1/(1 + (gm + gmbs + gds) Ron), with the segment's and the switch's fingers summed."""
+    source = core.segment_source(role, half)
+    if not source:
+        return None, 1.0
+    segment = [element for element in core.devices(role, half) if source in (element.nets[0], element.nets[2])]
+    switches = core.switches(role, half)
+    conductance = sum(abs(printed_values(core, values, element)["gds"]) for element in switches)
+    if conductance <= 0:
+        raise BenchError(f"the switch under {role}'s segment, {half}, does not conduct in full gain")
+    load = sum(abs(got[value]) for got in (printed_values(core, values, element) for element in segment)
+               for value in ("gm", "gmbs", "gds"))
+    return source, 1 / (1 + load / conductance)
+
+
 def operating_point(core, values):
-    """Per role, summed over the fingers of both halves and halved: gm, gds, gmbs and id, and the
-    bias of one finger taken in the forward direction."""
+    """Per role, summed over the fingers of both halves and halved: gm, gds, gmbs and id (a switched
+    segment's small-signal values degenerated by its switch), and the bias of one finger on the
+    rail taken in the forward direction."""
     roles = {}
     for role, (kind, _, _) in ROLES.items():
         sums = dict.fromkeys(("gm", "gds", "gmbs", "id", "cgg", "cgd", "cgso", "cgdo"), 0.0)
         fingers = []
         for half in "pn":
+            source, factor = degeneration(core, values, role, half)
             for element in core.devices(role, half):
-                device = device_path(core, element).lower()
-                try:
-                    got = {value: values[f"{device}[{value}]"] for value in DEVICE_VALUES}
-                except KeyError as missing:
-                    raise BenchError(f"the op printed no {missing} for {element.name}") from None
+                got = printed_values(core, values, element)
+                switched = source in (element.nets[0], element.nets[2])
                 for value in sums:
-                    sums[value] += abs(got[value]) / 2
+                    scale = factor if switched and value in ("gm", "gmbs", "gds") else 1.0
+                    sums[value] += abs(got[value]) * scale / 2
                 if half == "p":
-                    fingers.append(element)
+                    fingers.append((switched, element))
         # ngspice prints a PMOS's voltages negated, and a finger drawn the other way round reversed
-        vgs, vds, vbs = (values[f"{device_path(core, fingers[0]).lower()}[{value}]"] for value in ("vgs", "vds", "vbs"))
+        bias = next((element for switched, element in fingers if not switched), fingers[0][1])
+        fingers = [element for _, element in fingers]
+        vgs, vds, vbs = (values[f"{device_path(core, bias).lower()}[{value}]"] for value in ("vgs", "vds", "vbs"))
         if vds < 0:
             vgs, vds, vbs = vgs - vds, -vds, vbs - vds
         sign = 1 if kind == NMOS else -1
@@ -345,7 +434,7 @@ def replica_deck(core, header, roles):
                 lines.append(f"x{role}_{index}_{copy} dd_{role} g_{role} 0 b_{role} {op['kind']} w={w} l={l} nf={nf}")
 
     def copy(element, near, far):
-        return f"{element.name}_{near} {near} {far} 0 {element.model} " + " ".join(
+        return f"{element.name.replace('.', '_')}_{near} {near} {far} 0 {element.model} " + " ".join(
             f"{key}={value}" for key, value in element.parameters.items())
 
     for name in LOADS:
@@ -359,7 +448,7 @@ def replica_deck(core, header, roles):
 
     for name in CAPACITORS:
         for element in core.capacitors(name):
-            lines.append(f"{element.name}_{name} c_{name} 0 {element.model} "
+            lines.append(f"{element.name.replace('.', '_')}_{name} c_{name} 0 {element.model} "
                          + " ".join(f"{key}={value}" for key, value in element.parameters.items()))
         lines.append(f"vc_{name} c_{name} 0 dc 0 ac 1")
 

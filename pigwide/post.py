@@ -85,20 +85,28 @@ def report_iip3(report, low, high):
 # Benches
 
 
+def pin_gain_db(plot):
+    """Differential gain in dB from the input pins to the outputs."""
+    return measure.db20(differential(plot, "outp", "outn") / differential(plot, "inp", "inn"))
+
+
+def report_bandwidth(report, freq, gain, suffix=""):
+    """Gain at 500 MHz, both -3 dB edges against it, and the peaking from 10 MHz to 10 GHz."""
+    gain_db = measure.value_at_log_frequency(freq, gain, 500e6)
+    level = gain_db - 3
+    peak, peak_freq = measure.highest_in_band(freq, gain, 10e6, 10e9)
+    report.figure(f"gain{suffix}_db", gain_db)
+    report.figure(f"f_high{suffix}_ghz", measure.first_crossing_above(freq, gain, 500e6, level) / 1e9)
+    report.figure(f"f_low{suffix}_mhz", measure.last_crossing_below(freq, gain, 500e6, level) / 1e6)
+    report.figure(f"peaking{suffix}_db", max(peak - gain_db, 0.0))
+    report.note(f"highest gain{suffix.replace('_', ' ')} {peak:.3f} dB at {peak_freq / 1e6:.4g} MHz")
+
+
 def post_ac(folder, options, report):
     plot = read_plot(folder / "ac.raw", ["frequency", "inp", "inn", "outp", "outn", "csp", "csn", "g1p", "g4p"])
     freq = plot.scale()
     vin = differential(plot, "inp", "inn")
-    gain = measure.db20(differential(plot, "outp", "outn") / vin)
-
-    gain_db = measure.value_at_log_frequency(freq, gain, 500e6)
-    level = gain_db - 3
-    peak, peak_freq = measure.highest_in_band(freq, gain, 10e6, 10e9)
-    report.figure("gain_db", gain_db)
-    report.figure("f_high_ghz", measure.first_crossing_above(freq, gain, 500e6, level) / 1e9)
-    report.figure("f_low_mhz", measure.last_crossing_below(freq, gain, 500e6, level) / 1e6)
-    report.figure("peaking_db", max(peak - gain_db, 0.0))
-    report.note(f"highest gain {peak:.3f} dB at {peak_freq / 1e6:.4g} MHz")
+    report_bandwidth(report, freq, pin_gain_db(plot))
 
     common_source = np.abs(differential(plot, "csp", "csn") / vin)
     ratio_m1 = np.abs(plot.vector("g1p") / plot.vector("inp"))
@@ -107,6 +115,42 @@ def post_ac(folder, options, report):
         report.figure(f"a_cs{suffix}", measure.value_at_log_frequency(freq, common_source, frequency))
         report.figure(f"ratio_m1{suffix}", measure.value_at_log_frequency(freq, ratio_m1, frequency))
         report.figure(f"ratio_m4{suffix}", measure.value_at_log_frequency(freq, ratio_m4, frequency))
+
+
+def gain_step_runs(path):
+    """The full-gain and the low-gain run of a gain-step bench, told apart by the gain_low level
+    that each run carries: the lower level is full gain."""
+    needed = ["frequency", "inp", "inn", "outp", "outn", "gain_low_v"]
+    runs = []
+    for plot in read_plots(path):
+        missing = [name for name in needed if not plot.has(name)]
+        if missing:
+            raise RawFileError(f"{Path(path).name}: plot '{plot.name}' has no {', '.join(missing)}")
+        runs.append((constant(plot, "gain_low_v"), plot))
+    if len(runs) != 2:
+        raise MeasurementError(f"{Path(path).name} must hold exactly two runs, full and low gain, and holds {len(runs)}")
+    (full_level, full), (low_level, low) = sorted(runs, key=lambda run: run[0])
+    if full_level == low_level:
+        raise MeasurementError(f"{Path(path).name}: both runs at gain_low = {full_level:g} V")
+    if not np.array_equal(full.scale(), low.scale()):
+        raise MeasurementError(f"{Path(path).name}: the two runs differ in frequency")
+    return full, low
+
+
+def post_ac_low(folder, options, report):
+    full, low = gain_step_runs(folder / "ac_low.raw")
+    freq = full.scale()
+    gain_full = pin_gain_db(full)
+    gain_low = pin_gain_db(low)
+
+    step = np.asarray(gain_full - gain_low, dtype=float)
+    step_db = measure.value_at_log_frequency(freq, step, 500e6)
+    flatness, flatness_freq = measure.highest_in_band(freq, np.abs(step - step_db), 40e6, 1e9)
+    report.figure("step_db", step_db)
+    report.figure("step_flatness_db", flatness)
+    report.note(f"step furthest from its 500 MHz value at {flatness_freq / 1e6:.4g} MHz")
+    report.note(f"full gain {measure.value_at_log_frequency(freq, gain_full, 500e6):.3f} dB at 500 MHz")
+    report_bandwidth(report, freq, gain_low, "_low")
 
 
 def post_noise(folder, options, report):
@@ -359,6 +403,7 @@ def post_loops(folder, options, report):
 
 BENCHES = {
     "ac": post_ac,
+    "ac_low": post_ac_low,
     "noise": post_noise,
     "sparam": post_sparam,
     "iip3": post_iip3,
@@ -401,7 +446,7 @@ def parser():
 
     top = argparse.ArgumentParser(prog="python3 -m pigwide.post", description="Print a bench's figures as 'name = number'.")
     benches = top.add_subparsers(dest="bench", required=True)
-    for name in ("ac", "sparam", "kick", "kick_feed", "kick_feed100", "supply", "mismatch"):
+    for name in ("ac", "ac_low", "sparam", "kick", "kick_feed", "kick_feed100", "supply", "mismatch"):
         benches.add_parser(name, parents=[common])
 
     loops = benches.add_parser("loops", parents=[common])

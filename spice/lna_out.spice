@@ -1,16 +1,42 @@
 * lna_out: output stage, sums the CG drain and the opposite CS output
-.subckt lna_out cgp cgn csp csn outp outn cmout vb5 vdd vss
+.subckt lna_out cgp cgn csp csn outp outn gain_low cmout vb5 vdd vss
 
-* M5 from the own CG drain, gm/ID about 8 at 3.1 mA. L = 0.25 trades some flicker
+* M5 from the own CG drain, gm/ID about 9 at 2.4 mA (tt). L = 0.25 trades some flicker
 * noise at 40 MHz, where NF has room, for less load on cgp, whose pole sets f_high.
-XM5P outp g5p vss vss sky130_fd_pr__nfet_01v8 W=108 L=0.25 nf=12 ad=15.66 as=18.27 pd=111.5 ps=130.1
-XM5N outn g5n vss vss sky130_fd_pr__nfet_01v8 W=108 L=0.25 nf=12 ad=15.66 as=18.27 pd=111.5 ps=130.1
+* 14 fingers a side, 6 always on and 8 switched (gain step below).
+XM5P outp g5p vss vss sky130_fd_pr__nfet_01v8 W=46.2 L=0.25 nf=6 ad=6.699 as=8.932 pd=47.94 ps=63.92
+XM5N outn g5n vss vss sky130_fd_pr__nfet_01v8 W=46.2 L=0.25 nf=6 ad=6.699 as=8.932 pd=47.94 ps=63.92
 
-* M6 DC-coupled to the opposite CS output, mirrors M4 for about 3.1 mA.
+* M6 DC-coupled to the opposite CS output, mirrors M4 for about 2.4 mA (tt).
 * L = 0.15 against M4's 0.18 keeps its gate load on csn small, which sets the
 * CS pole, so the mirror ratio is set by width and checked at every corner.
-XM6P outp csn vdd vdd sky130_fd_pr__pfet_01v8 W=216 L=0.15 nf=12 ad=31.32 as=36.54 pd=219.5 ps=256.1
-XM6N outn csp vdd vdd sky130_fd_pr__pfet_01v8 W=216 L=0.15 nf=12 ad=31.32 as=36.54 pd=219.5 ps=256.1
+* Split 6 and 8 fingers as M5.
+XM6P outp csn vdd vdd sky130_fd_pr__pfet_01v8 W=92.4 L=0.15 nf=6 ad=13.4 as=17.86 pd=94.14 ps=125.5
+XM6N outn csp vdd vdd sky130_fd_pr__pfet_01v8 W=92.4 L=0.15 nf=6 ad=13.4 as=17.86 pd=94.14 ps=125.5
+
+* Gain step. gain_low high turns off the switched segments of M5 and M6 at their rail ends,
+* and the rest runs at the same current density, so the outputs stay at Vgs5. 8 of 14
+* fingers rather than half, because the remaining segments' output resistance doubles:
+* the op's ro5 of 2.2 kohm and ro6 of 450 ohm against Rout of 60 ohm and the mixer's
+* 2 kohm (tt) call for 0.57, which gives 6.0 dB at tt (ac_low bench, schematic).
+XM5SP outp g5p s5p vss sky130_fd_pr__nfet_01v8 W=61.6 L=0.25 nf=8 ad=8.932 as=11.16 pd=63.92 ps=79.9
+XM5SN outn g5n s5n vss sky130_fd_pr__nfet_01v8 W=61.6 L=0.25 nf=8 ad=8.932 as=11.16 pd=63.92 ps=79.9
+XM6SP outp csn s6p vdd sky130_fd_pr__pfet_01v8 W=123.2 L=0.15 nf=8 ad=17.86 as=22.33 pd=125.5 ps=156.9
+XM6SN outn csp s6n vdd sky130_fd_pr__pfet_01v8 W=123.2 L=0.15 nf=8 ad=17.86 as=22.33 pd=125.5 ps=156.9
+
+* Source switches, sized for Ron gm of 0.04 with each segment (9.5 and 7.9 mS at slow_cold) from the
+* tables' on-resistance at 1.62 V of gate drive (612 and 3660 ohm um). Equal Ron gm degenerates
+* both segments alike, so the ratio of gm5 to gm6 holds in full gain. The NMOS switch is 1.5 times
+* that, because its on-resistance is 1.8 times higher at 85 C at the same gm, so Ron gm stays at
+* 0.05 or less at every corner (op bench, schematic).
+XS5P s5p gain_low_b vss vss sky130_fd_pr__nfet_01v8 W=216 L=0.15 nf=18 ad=31.32 as=34.8 pd=221.2 ps=245.8
+XS5N s5n gain_low_b vss vss sky130_fd_pr__nfet_01v8 W=216 L=0.15 nf=18 ad=31.32 as=34.8 pd=221.2 ps=245.8
+XS6P s6p gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=720 L=0.15 nf=40 ad=104.4 as=109.6 pd=731.6 ps=768.2
+XS6N s6n gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=720 L=0.15 nf=40 ad=104.4 as=109.6 pd=731.6 ps=768.2
+
+* gain_low inverter for the NMOS switches, a static pin so minimum size
+XINVP gain_low_b gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINVN gain_low_b gain_low vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * coupling, about 10x the M5 gate load
 XC5P g5p cgp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -20,13 +46,12 @@ XC5N g5n cgn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XRB5P vb5 g5p vss sky130_fd_pr__res_high_po w=0.35 l=537
 XRB5N vb5 g5n vss sky130_fd_pr__res_high_po w=0.35 l=537
 
-* Rout, three 120 ohm units per side
+* Rout, two 120 ohm units per side. 60 ohm rather than 40 lowers the Rout term of the
+* noise, which the gain step multiplies by about 5 in low gain.
 XROP1 outp cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
 XROP2 outp cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
-XROP3 outp cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
 XRON1 outn cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
 XRON2 outn cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
-XRON3 outn cmout vss sky130_fd_pr__res_high_po w=5.73 l=0.833
 
 * Rout centre to vdd, about 60 pF. Returned to vdd so that only M5's current
 * reaches the supply pin at RF, as the CS centre returns to vss.

@@ -4,6 +4,7 @@ from support import figures, post_figures, run_ngspice, run_post
 
 BENCH_ARGUMENTS = {
     "ac": [],
+    "ac_low": [],
     "noise": [],
     "sparam": [],
     "iip3": ["--low-dbm", "-30", "--high-dbm", "-20"],
@@ -17,6 +18,7 @@ BENCH_ARGUMENTS = {
 }
 RAW_NAMES = {
     "ac": "ac.raw",
+    "ac_low": "ac_low.raw",
     "noise": "noise.raw",
     "sparam": "sp.raw",
     "iip3": "iip3_low.raw",

@@ -4,7 +4,7 @@ from scipy.optimize import brentq
 
 from pigwide import measure
 from pigwide.measure import MeasurementError
-from support import post_figures, run_ngspice
+from support import post_figures, run_ngspice, run_post
 
 LEVEL_3DB = 10 ** 0.3
 
@@ -135,3 +135,55 @@ def test_ac_bench_on_a_known_band_pass(tmp_path, filetype):
         assert found[f"a_cs{suffix}"] == pytest.approx(3.0, rel=1e-6)
         assert found[f"ratio_m1{suffix}"] == pytest.approx(0.8, rel=1e-6)
         assert found[f"ratio_m4{suffix}"] == pytest.approx(0.9, rel=1e-6)
+
+
+# The gain-step bench on a known pair of band-passes
+
+
+def step_case(folder, full_level="0", low_level="1.8", **replace):
+    return run_ngspice("ac_low_step.sp", folder, {"FULL_LEVEL": full_level, "LOW_LEVEL": low_level, **replace})
+
+
+def stand_in_gain_db(freq, stage_gain, corner_high):
+    high_pass = 1j * freq / 10e6 / (1 + 1j * freq / 10e6)
+    return measure.db20(stage_gain * high_pass / (1 + 1j * freq / corner_high))
+
+
+def test_gain_step_bench_on_a_known_pair(tmp_path):
+    step_case(tmp_path)
+    found, _ = post_figures("ac_low", "--dir", tmp_path)
+
+    band = np.logspace(np.log10(40e6), 9, 2001)
+    step = stand_in_gain_db(band, 2, 2e9) - stand_in_gain_db(band, 1, 1e9)
+    step_500m = stand_in_gain_db(500e6, 2, 2e9) - stand_in_gain_db(500e6, 1, 1e9)
+    low_db = stand_in_gain_db(500e6, 1, 1e9)
+    f_high = brentq(lambda f: stand_in_gain_db(f, 1, 1e9) - (low_db - 3), 500e6, 20e9)
+    f_low = brentq(lambda f: stand_in_gain_db(f, 1, 1e9) - (low_db - 3), 1e3, 500e6)
+
+    assert found["step_db"] == pytest.approx(step_500m, abs=1e-3)
+    assert found["step_db"] == pytest.approx(6.02 + 0.71, abs=0.05)
+    assert found["step_flatness_db"] == pytest.approx(np.max(np.abs(step - step_500m)), abs=2e-3)
+    assert found["gain_low_db"] == pytest.approx(low_db, abs=1e-3)
+    assert found["f_high_low_ghz"] == pytest.approx(f_high / 1e9, rel=1e-3)
+    assert found["f_low_low_mhz"] == pytest.approx(f_low / 1e6, rel=1e-3)
+    peak = stand_in_gain_db(np.logspace(7, 10, 30001), 1, 1e9).max()
+    assert found["peaking_low_db"] == pytest.approx(peak - low_db, abs=2e-3)
+    assert "gain_db" not in found
+
+
+def test_gain_step_with_its_runs_labelled_the_wrong_way_round_is_negative(tmp_path):
+    step_case(tmp_path, full_level="1.8", low_level="0")
+    found, _ = post_figures("ac_low", "--dir", tmp_path)
+    assert found["step_db"] == pytest.approx(-(6.02 + 0.71), abs=0.05)
+
+
+@pytest.mark.parametrize(
+    "change, phrase",
+    [({"low_level": "0"}, "both runs at gain_low"), ({"set appendwrite": ""}, "exactly two runs")],
+    ids=["same-level", "one-run"],
+)
+def test_gain_step_needs_two_labelled_runs(tmp_path, change, phrase):
+    step_case(tmp_path, **change)
+    result = run_post("ac_low", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert phrase in result.stderr

@@ -18,10 +18,19 @@ MIM = "sky130_fd_pr__cap_mim_m3_1 w=25 l=25"
 RES = "sky130_fd_pr__res_high_po_5p73 l=2"
 
 
-def half(h, names):
-    """One half of a core as an extraction names it: inner nets by position."""
+def half(h, names, segments=None):
+    """One half of a core as an extraction names it: inner nets by position. segments, the
+    sources of the switched M5 and M6 segments, adds the segments and their switches."""
     g1, g4, d1, cs, cg, g2, g5, other_cs = names
-    return f"""X{h}1 {g1} in{h} {MIM}
+    split = ""
+    if segments:
+        s5, s6 = segments
+        split = f"""X{h}15 out{h} {g5} {s5} vss {NMOS}
+X{h}16 {s5} gain_low_b vss vss {NMOS}
+X{h}17 out{h} {other_cs} {s6} vdd {PMOS}
+X{h}18 {s6} gain_low vdd vdd {PMOS}
+"""
+    return split + f"""X{h}1 {g1} in{h} {MIM}
 X{h}2 {g4} in{h} {MIM}
 X{h}3 {d1} {g1} vss vss {NMOS}
 X{h}4 vss {g1} {d1} vss {NMOS}
@@ -40,13 +49,16 @@ X{h}14 vss vss vss vss {NMOS}
 
 P_NETS = ["net_1", "net_2", "net_3", "net_4", "net_5", "net_6", "net_7", "net_14"]
 N_NETS = ["net_11", "net_12", "net_13", "net_14", "net_15", "net_16", "net_17", "net_4"]
+INVERTER = f"Xinv1 gain_low_b gain_low vss vss {NMOS}\nXinv2 gain_low_b gain_low vdd vdd {PMOS}\n"
 
 
-def netlist(p=P_NETS, n=N_NETS, drop=None):
-    body = half("p", p) + half("n", n)
+def netlist(p=P_NETS, n=N_NETS, drop=None, split=True):
+    body = half("p", p, split and ("net_8", "net_9")) + half("n", n, split and ("net_18", "net_19"))
+    if split:
+        body += INVERTER
     if drop:
         body = "\n".join(line for line in body.splitlines() if not line.startswith(drop)) + "\n"
-    return f"* lna, extracted\n.subckt lna inp inn outp outn en vdd vss\n{body}.ends lna\n"
+    return f"* lna, extracted\n.subckt lna inp inn outp outn en gain_low vdd vss\n{body}.ends lna\n"
 
 
 def test_trace_finds_every_core_net_from_the_pins():
@@ -54,7 +66,8 @@ def test_trace_finds_every_core_net_from_the_pins():
     assert core.path == "xlna"
     expected = {"xcs_g1p": "net_1", "xcs_g4p": "net_2", "xcs_d1p": "net_3", "csp": "net_4", "cgp": "net_5",
                 "xcg_g2p": "net_6", "xout_g5p": "net_7", "csn": "net_14", "cgn": "net_15", "xcs_g1n": "net_11",
-                "cmcs": "centre_cs", "cmout": "centre_out"}
+                "cmcs": "centre_cs", "cmout": "centre_out", "xout_s5p": "net_8", "xout_s6p": "net_9",
+                "xout_s5n": "net_18", "xout_s6n": "net_19"}
     for name, net in expected.items():
         assert core.net(name) == net
     assert core.probe("csp") == "v(xlna.net_4)"
@@ -64,8 +77,73 @@ def test_trace_finds_every_core_net_from_the_pins():
 def test_devices_and_loads_by_role():
     core = Core(netlist())
     assert [element.name for element in core.devices("m1")] == ["xp3", "xp4"]
-    assert [element.name for element in core.devices("m6", "n")] == ["xn9"]
     assert [element.name for element in core.loads("rl2")] == ["xp11"]
+
+
+def test_switched_segments_belong_to_their_role():
+    core = Core(netlist())
+    assert sorted(element.name for element in core.devices("m5")) == ["xp15", "xp8"]
+    assert sorted(element.name for element in core.devices("m6", "n")) == ["xn17", "xn9"]
+    assert [element.name for element in core.switches("m5")] == ["xp16"]
+    assert [element.name for element in core.switches("m6", "n")] == ["xn18"]
+    assert core.switches("m1") == []
+
+
+def test_an_unsplit_output_stage_has_no_switches():
+    core = Core(netlist(split=False))
+    assert [element.name for element in core.devices("m5")] == ["xp8"]
+    assert core.segment_source("m5") is None
+    assert core.switches("m6", "n") == []
+
+
+def test_a_segment_without_its_switch_fails():
+    with pytest.raises(BenchError, match="no switch to vdd, n"):
+        Core(netlist(drop="Xn18 "))
+
+
+def test_a_schematic_traces_as_its_extraction():
+    body = half("p", P_NETS, ("net_8", "net_9")) + half("n", N_NETS, ("net_18", "net_19")) + INVERTER
+    text = (f".subckt core inp inn outp outn gain_low vdd vss\n{body}.ends core\n"
+            ".subckt lna inp inn outp outn en gain_low vdd vss\n"
+            "xcore inp inn outp outn gain_low vdd vss core\n.ends lna\n")
+    core = Core(text)
+    assert core.net("csp") == "xcore.net_4"
+    assert core.probe("xcs_g1n") == "v(xlna.xcore.net_11)"
+    assert sorted(element.name for element in core.devices("m5")) == ["xcore.xp15", "xcore.xp8"]
+    assert model_bench.device_path(core, core.devices("m1")[0]) == "@m.xlna.xcore.xp3.msky130_fd_pr__nfet_01v8"
+
+
+def op_values(core, gds_switch):
+    """Printed op values of every finger: gm 10 mS, gmbs 1 mS and gds 0.5 mS, the switches gds_switch."""
+    values = {}
+    for role in model_bench.ROLES:
+        for half in "pn":
+            for element, switch in [(element, False) for element in core.devices(role, half)] + [
+                    (element, True) for element in core.switches(role, half)]:
+                got = dict.fromkeys(model_bench.DEVICE_VALUES, 0.1)
+                got.update(gm=10e-3, gmbs=1e-3, gds=gds_switch if switch else 0.5e-3)
+                device = model_bench.device_path(core, element).lower()
+                values.update({f"{device}[{name}]": value for name, value in got.items()})
+    return values
+
+
+def test_the_switch_degenerates_only_its_segment():
+    core = Core(netlist())
+    # 11.5 mS of segment against 4 ohm: 1/(1 + 0.046)
+    values = op_values(core, 0.25)
+    source, factor = model_bench.degeneration(core, values, "m5", "p")
+    assert source == "net_8"
+    assert factor == pytest.approx(1 / 1.046)
+    roles = model_bench.operating_point(core, values)
+    assert roles["m5"]["gm"] == pytest.approx(10e-3 * (1 + 1 / 1.046))
+    assert roles["m5"]["id"] == pytest.approx(0.2)
+    assert roles["m1"]["gm"] == pytest.approx(20e-3)
+
+
+def test_a_switch_that_does_not_conduct_fails():
+    core = Core(netlist())
+    with pytest.raises(BenchError, match="does not conduct"):
+        model_bench.degeneration(core, op_values(core, 0.0), "m6", "n")
 
 
 def test_a_missing_device_fails():
