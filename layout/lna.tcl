@@ -65,6 +65,10 @@ set level [dict get $levels en]
 R m3 -60 [expr {$level - 0.3}] -45 [expr {$level + 0.3}]
 label_at en m3 -60 [expr {$level - 0.3}] -59 [expr {$level + 0.3}]
 
+# gain_low: the core's m4 line at x = 48.5 on down into the gap, with the pin at its lower end
+R m4 47.75 -25.0 49.25 1.5
+label_at gain_low m4 47.75 -25.0 49.25 -24.0
+
 # ---- self-bias joins, on m5 over the core ---------------------------------------------------
 # vb4 (m3 bar at y 40.315) to the RL2 centre cmcs (m4 channel at x -24.5)
 via3 12.5 40.315

@@ -7,8 +7,15 @@ set size(XM2)  {27   0.3  3  1}
 set size(XM1)  {600  0.5  60 1}
 set size(XM3)  {276  0.15 23 1}
 set size(XM4)  {580  0.18 29 2}
-set size(XM5)  {108  0.25 12 1}
-set size(XM6)  {216  0.15 12 1}
+set size(XM5)  {46.2  0.25 6  1}
+set size(XM6)  {92.4  0.15 6  1}
+# the gain step: switched segments, and the source switches drawn in the same rows
+set size(XM5S) {61.6  0.25 8  1}
+set size(XM6S) {123.2 0.15 8  1}
+set size(XS5)  {369.6 0.25 48 1}
+set size(XS6)  {739.2 0.15 48 1}
+set size(XINVN) {4    0.15 1  1}
+set size(XINVP) {4    0.15 1  1}
 set size(XMEN) {4    0.15 1  1}
 # MOS decoupling, both halves together: XDC1..4 of lna_cs (XDCN, PMOS with its n-well on vss)
 # and of lna_out (XDCP)
@@ -27,7 +34,7 @@ set size(XCC)  {160  20   8  1}
 # res_high_po: w l, and the number of parallel units in one half
 set size(XRL1) {5.73 3.0   1}
 set size(XRL2) {5.73 1.95  2}
-set size(XRO)  {5.73 0.833 3}
+set size(XRO)  {5.73 0.833 2}
 set size(XRB1) {0.35 160   1}
 set size(XRB2) {0.35 160   1}
 set size(XRB4) {0.35 160   1}
@@ -192,11 +199,14 @@ proc mos_row {model L wf units nets xc yb {tags c}} {
         foreach pl $placed { if {[lindex $pl 0] eq $b && [lindex $pl 1] ni $order} { lappend order [lindex $pl 1] } }
         if {$order eq {}} continue
         lassign $bands($b) b0 b1
-        # two tracks sit at the edges of their band, narrow, so that the halves face each other little
-        set th [expr {[llength $order] == 1 ? $b1 - $b0 - 0.2 : min(0.8, ($b1 - $b0 - 0.6) / 2)}]
-        foreach net $order slot {0 1} {
-            if {$net eq {}} continue
-            set t0 [expr {$slot ? $b1 - 0.1 - $th : $b0 + 0.1}]
+        # two tracks sit at the edges of their band, narrow, so that the halves face each other
+        # little; a third (the gain step's rows) runs between them
+        set count [llength $order]
+        if {$count > 3} { error "more than three nets in one band of a row" }
+        set th [expr {$count == 1 ? $b1 - $b0 - 0.2 : min(0.8, ($b1 - $b0 - 0.2 - 0.5 * ($count - 1)) / $count)}]
+        if {$count == 2} { set th [expr {min(0.8, ($b1 - $b0 - 0.6) / 2)}] }
+        foreach net $order slot [lrange {0 1 2} 0 [expr {$count - 1}]] {
+            set t0 [expr {$count == 1 ? $b0 + 0.1 : $b0 + 0.1 + $slot * ($b1 - $b0 - 0.2 - $th) / ($count - 1)}]
             set t1 [expr {$t0 + $th}]
             # signal tracks end over their own units, the channels reach them from either side
             set xa0 1e9; set xb1 -1e9
@@ -465,6 +475,19 @@ proc pair_row {name model nets yb} {
     lassign $::size($name) W L nf count
     return [mos_row $model $L [expr {double($W) / $nf}] [pair_units $name] $nets 0 $yb]
 }
+# Output pair with the gain step: each half's always-on (a) and switched (s) segments in two
+# units each, P and N interleaved so that every segment is common-centroid with its twin and
+# the part left in low gain has the whole row's centroid. Each half's source switch (w) lies
+# at its end of the row, on the switched segment's source track.
+proc step_row {name model nets yb} {
+    lassign $::size($name) W L nf
+    set a [expr {$nf / 2}]
+    set s [expr {[lindex $::size(${name}S) 2] / 2}]
+    set w [lindex $::size([string map {XM XS} $name]) 2]
+    set units [list {d 1} [list wp $w] [list pa $a] [list ps $s] [list na $a] [list ns $s] \
+                   [list ns $s] [list na $a] [list ps $s] [list pa $a] [list wn $w] {d 1}]
+    return [mos_row $model $L [expr {double($W) / $nf}] $units $nets 0 $yb]
+}
 # resistor units: P N N P repeated for an even count, P N P N for an odd one
 proc res_units {count} {
     set u [expr {$count % 2 ? [lrepeat $count p n] : [lrepeat [expr {$count / 2}] p n n p]}]
@@ -542,7 +565,12 @@ set y [load_row XRO {outp outn} cmout [expr {$y + $gap}] {c rl}]
 # PMOS rows and their decoupling
 set ypmos [expr {$y + $gap}]
 set y [pair_row XM4 pfet_01v8 {p {D csp S vdd G g4p} n {D csn S vdd G g4n}} $ypmos]
-set y [pair_row XM6 pfet_01v8 {p {D outp S vdd G csn} n {D outn S vdd G csp}} [expr {$y + $gap}]]
+# The step rows keep the height that 18 um (M6) and 9 um (M5) fingers gave, so that the rows
+# above them and the top cell's joins stay where they were.
+set y [step_row XM6 pfet_01v8 {
+    wp {D vdd S s6p G gain_low} pa {D outp S vdd G csn} ps {D outp S s6p G csn}
+    wn {D vdd S s6n G gain_low} na {D outn S vdd G csp} ns {D outn S s6n G csp}} [expr {$y + $gap + 1.3}]]
+set y [expr {$y + 1.3}]
 lassign $size(XMEN) W L nf
 set y [mos_row pfet_01v8 $L [expr {double($W) / $nf}] [list [list x $nf]] {x {D cmcs S vdd G en}} 0 [expr {$y + $gap}]]
 lassign [decap_rows XDCP pfet_01v8 {x {D vdd S vdd G cmout}} $ypmos [expr {max($xmax, 46.25) + 3}]] xout ytop
@@ -579,7 +607,10 @@ foreach c {XC5 XCX XC2 XC4 XC1} {
 
 # Above C5: the M5 pair, then RB5. g5p and g5n stay within a few um of the C5 top plates, and
 # outp and outn come down between the two C5 arrays.
-set y [pair_row XM5 nfet_01v8 {p {D outp S vss G g5p} n {D outn S vss G g5n}} [expr {$ymim + $height(XC5) + 3}]]
+set y [step_row XM5 nfet_01v8 {
+    wp {D vss S s5p G gain_low_b} pa {D outp S vss G g5p} ps {D outp S s5p G g5p}
+    wn {D vss S s5n G gain_low_b} na {D outn S vss G g5n} ns {D outn S s5n G g5n}} [expr {$ymim + $height(XC5) + 3.65}]]
+set y [expr {$y + 0.65}]
 set y [rb_row [list [rb_pair XRB5 g5p g5n vb5]] [expr {$y + $gap}]]
 # C1 and C4 share the pin: one bottom plate
 foreach s {-1 1} {
@@ -838,6 +869,27 @@ R m4 [expr {$xleft - 0.3}] [expr {$ty + 1.5}] [expr {$xgr + 0.3}] [expr {$ty + 2
 R m4 [expr {$xleft - 0.3}] [expr {$ty + 0.05}] [expr {$xleft + 0.3}] [expr {$ty + 2.1}]
 V 3 [expr {$xleft - 0.2}] [expr {$ty + 0.05}] [expr {$xleft + 0.2}] [expr {$ty + 0.45}]
 
+# ---- the gain step's inverter -----------------------------------------------------------------
+# In the N half's strip between the cmout decoupling and RL1's vdd track, which the shunt leaves
+# free on that side: the PMOS inner, its source strapped up to RL1's vdd track, the NMOS outer,
+# its vss out to the side channel.
+set xinv [expr {$x_in + 4}]
+foreach {name model rail tags} {XINVP pfet_01v8 vdd inv XINVN nfet_01v8 vss {inv side}} {
+    lassign $size($name) W L nf
+    set units [list [list i $nf]]
+    set width [row_width $L $units]
+    set top [mos_row $model $L [expr {double($W) / $nf}] $units [list i [list D gain_low_b S $rail G gain_low]] \
+        [expr {$xinv + $width / 2}] $yshunt $tags]
+    if {$top > $yvdd0 + 1.1} { error "the inverter's $name row reaches RL1's vdd track" }
+    set rings($name) $::ring
+    set xinv [expr {$xinv + $width + 2.5}]
+}
+lassign [lindex [tracks_of vdd inv] 0] - - y0 y1
+set x [expr {([lindex $rings(XINVP) 0] + [lindex $rings(XINVP) 2]) / 2}]
+R m4 [expr {$x - 0.5}] [expr {$y0 + 0.1}] [expr {$x + 0.5}] [expr {$yvdd1 - 0.1}]
+V 3 [expr {$x - 0.4}] [expr {$y0 + 0.2}] [expr {$x + 0.4}] [expr {$y1 - 0.2}]
+V 3 [expr {$x - 0.4}] [expr {$yvdd0 + 0.2}] [expr {$x + 0.4}] [expr {$yvdd1 - 0.2}]
+
 # ---- channels -------------------------------------------------------------------------------
 channel vss 0 2
 foreach s {-1 1} h {p n} {
@@ -866,12 +918,22 @@ channel vss [expr {-($x_in - 7.25)}] 3 {side XMS}
 channel vss [expr {-($x_side + 1)}] 2 {XCC XMNR}
 channel vb_cg $xmid(XMNR) 1.5 {c XMNR}
 
+# the gain step's lines on the N side: gain_low up from the core's lower edge to the M6 row and
+# the inverter; gain_low_b up from the inverter, right under the MIM row, and up between CX and
+# C2 to the M5 row
+channel gain_low 48.5 1.5 {c inv} 0.5
+set yjog [expr {$ymim - 4.5}]
+track gain_low_b 53.25 74.05 $yjog [expr {$yjog + 0.6}] {inv c}
+channel gain_low_b 54 1.5 inv
+channel gain_low_b 73.3 1.5 c
+
 # ---- ports -----------------------------------------------------------------------------------
 proc label_track {net layer} {
     lassign [lindex $::tracks($net) 0] x0 x1 y0 y1
     label_at $net $layer $x0 $y0 [expr {$x0 + 0.5}] $y1
 }
 label_at vss m3 -1 0.5 1 1.5
+label_at gain_low m4 47.75 0.5 49.25 1.5
 foreach net {vb5 vb4 vb_cg vb_cs cmout} { label_track $net m3 }
 foreach net {outp outn vdd vb_casc cmcs en} {
     lassign [lindex $chans($net) 0] x y0 y1

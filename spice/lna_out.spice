@@ -24,19 +24,20 @@ XM5SN outn g5n s5n vss sky130_fd_pr__nfet_01v8 W=61.6 L=0.25 nf=8 ad=8.932 as=11
 XM6SP outp csn s6p vdd sky130_fd_pr__pfet_01v8 W=123.2 L=0.15 nf=8 ad=17.86 as=22.33 pd=125.5 ps=156.9
 XM6SN outn csp s6n vdd sky130_fd_pr__pfet_01v8 W=123.2 L=0.15 nf=8 ad=17.86 as=22.33 pd=125.5 ps=156.9
 
-* Source switches, sized for Ron gm of 0.04 with each segment (9.5 and 7.9 mS at slow_cold) from the
-* tables' on-resistance at 1.62 V of gate drive (612 and 3660 ohm um). Equal Ron gm degenerates
-* both segments alike, so the ratio of gm5 to gm6 holds in full gain. The NMOS switch is 1.5 times
-* that, because its on-resistance is 1.8 times higher at 85 C at the same gm, so Ron gm stays at
-* 0.05 or less at every corner (op bench, schematic).
-XS5P s5p gain_low_b vss vss sky130_fd_pr__nfet_01v8 W=216 L=0.15 nf=18 ad=31.32 as=34.8 pd=221.2 ps=245.8
-XS5N s5n gain_low_b vss vss sky130_fd_pr__nfet_01v8 W=216 L=0.15 nf=18 ad=31.32 as=34.8 pd=221.2 ps=245.8
-XS6P s6p gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=720 L=0.15 nf=40 ad=104.4 as=109.6 pd=731.6 ps=768.2
-XS6N s6n gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=720 L=0.15 nf=40 ad=104.4 as=109.6 pd=731.6 ps=768.2
+* Source switches, for Ron gm of 0.05 or less with their segments (9.5 and 7.9 mS at slow_cold)
+* at every corner, and alike, so that the ratio of gm5 to gm6 holds in full gain. The PMOS
+* is sized from the tables' on-resistance at 1.62 V of gate drive and slow_cold (3660 ohm um)
+* for 0.04. The NMOS is drawn in M5's row, so at its length: the tables give 875 ohm um at
+* slow_cold (208 um for 0.04), but its on-resistance is 1.7 times that at 85 C, so it is 370 um
+* for 0.047 at fast_hot and 0.022 at slow_cold (op bench, schematic).
+XS5P s5p gain_low_b vss vss sky130_fd_pr__nfet_01v8 W=369.6 L=0.25 nf=48 ad=53.59 as=55.83 pd=383.5 ps=399.5
+XS5N s5n gain_low_b vss vss sky130_fd_pr__nfet_01v8 W=369.6 L=0.25 nf=48 ad=53.59 as=55.83 pd=383.5 ps=399.5
+XS6P s6p gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=739.2 L=0.15 nf=48 ad=107.2 as=111.6 pd=753.1 ps=784.5
+XS6N s6n gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=739.2 L=0.15 nf=48 ad=107.2 as=111.6 pd=753.1 ps=784.5
 
-* gain_low inverter for the NMOS switches, a static pin so minimum size
-XINVP gain_low_b gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XINVN gain_low_b gain_low vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gain_low inverter for the NMOS switches, small since gain_low is a static pin
+XINVP gain_low_b gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINVN gain_low_b gain_low vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * coupling, about 10x the M5 gate load
 XC5P g5p cgp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
