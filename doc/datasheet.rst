@@ -57,6 +57,11 @@ Pins
    * - en
      - input
      - 1.8 V CMOS level. High turns the LNA on, low leaves leakage only.
+   * - gain_low
+     - input
+     - 1.8 V CMOS level. High takes 6 dB off the gain, low (or tied to vss)
+       is full gain. It drives the PMOS switches' gates directly, about
+       1.6 pF.
    * - vdd
      - supply
      - 1.62 to 1.98 V.
@@ -64,7 +69,7 @@ Pins
      - ground
      -
 
-en is a static pin, driven by the SoC's control registers. The IP holds no
+en and gain_low are static pins, driven by the SoC's control registers. The IP holds no
 logic, register or clock, so it has no logic testbench, synthesis flow or
 logic fault.
 
@@ -149,6 +154,50 @@ the input with 0.1 pC and reads the outputs over the last 100 ns of 600 ns.
      - kick_feed100
      - 0.0058 mV (fast_hot)
 
+Gain step
+---------
+
+gain_low high turns off a switched segment of each output device (8 of its
+14 fingers), which takes 6 dB off the gain and leaves the match, the noise
+cancellation and the output common mode as they are. The figures below are
+from the ac_low bench (both modes in one deck) and from the noise bench with
+gain_low high, on the whole LNA extracted. The rows on the step, its flatness,
+f_high, f_low and peaking in low gain are the design's own. The low-gain NF
+has no row yet, and misses its 5.0 dB target at the hot corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst of five corners
+     - tt
+   * - Step at 500 MHz (5.5 to 6.5 dB)
+     - 5.82 dB (fast_cold), 6.32 dB (slow_cold)
+     - 6.10 dB
+   * - Step flatness, 40 MHz to 1 GHz (0.5 dB at most)
+     - 0.19 dB (slow_cold)
+     - 0.15 dB
+   * - Low-gain gain at 500 MHz
+     - 12.2 dB (fast_hot)
+     - 14.9 dB
+   * - Low-gain f_high (1.2 GHz at least)
+     - 1.34 GHz (slow_hot)
+     - 1.59 GHz
+   * - Low-gain f_low (20 MHz at most)
+     - 1.06 MHz (fast_cold)
+     - 0.77 MHz
+   * - Low-gain peaking (1 dB at most)
+     - 0.72 dB (slow_hot)
+     - 0.51 dB
+   * - Low-gain NF, 40 MHz to 1 GHz (target 5.0 dB)
+     - 5.21 dB (fast_hot, 40 MHz), 5.10 dB (slow_hot, 1 GHz)
+     - 4.15 dB
+
+The supply current in low gain is 16.8 mA at tt against 19.4 mA in full gain
+(op runs of the schematic). The tables above this section are from the run
+before the gain step, whose full-gain figures moved with it (``README.md``
+lists them), until ``make signoff`` and ``make datasheet`` are run again.
+
 Linearity over frequency and level
 ----------------------------------
 
@@ -181,11 +230,11 @@ reads 0.04 to 0.39 dB high at 1 GHz (worst at slow_hot), because it takes the
 node admittances at 500 MHz as a conductance and a capacitance.
 
 The first figure below sweeps RL1 against A Rs at tt. The model's NF at
-500 MHz follows the simulated points within 0.012 dB. The second compares the
+500 MHz follows the simulated points within 0.032 dB. The second compares the
 LNA with the usual common-gate, common-source LNA of the same supply current,
 in which M2 alone must match the source (gm2 = 1/Rs, 2.5 mA a side against
 0.36 mA here) and the common-source pair keeps about two thirds of its
-current. At 500 MHz the model gives the unboosted LNA 4.12 dB against 2.94 dB
+current. At 500 MHz the model gives the unboosted LNA 4.13 dB against 2.95 dB
 at tt (``make plots``).
 
 .. image:: model_balance.png
@@ -205,7 +254,8 @@ Each of the three cells passes Magic and KLayout DRC with no error and netgen
 LVS (``signoff/lna_top.toml``, ``signoff/lna_core.toml`` and
 ``signoff/lna_bias.toml``). The pins are labelled on the top cell's metal:
 inp and inn on met3 at its left and right edges, outp, outn and vdd on met5
-(outp and outn at its top edge), and en and vss on met3 below the core.
+(outp and outn at its top edge), en and vss on met3 below the core, and
+gain_low on met4 below the core.
 
 .. image:: layout_lna.png
 
@@ -218,4 +268,6 @@ These figures are open and listed in ``signoff/pending``:
   outside the 1 MHz to 5 GHz of its row.
 - NF at tt misses the 3.0 dB stretch row, and the common-mode conversion
   misses the -30 dB stretch row.
-- The switchable 6 dB gain step is not designed.
+- The low-gain NF misses its 5.0 dB target at slow_hot and fast_hot.
+- The transient benches and the mismatch samples have not been run since
+  the gain step.

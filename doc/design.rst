@@ -31,6 +31,9 @@ Ports
    * - en
      - input
      - 1.8 V CMOS. High turns the LNA on, low leaves leakage only.
+   * - gain_low
+     - input
+     - 1.8 V CMOS, static. High takes 6 dB off the gain, low is full gain.
    * - vdd
      - supply
      - 1.62 to 1.98 V.
@@ -59,8 +62,8 @@ at slow_hot from 1.24 to 1.35 GHz and cut NF at 1 GHz from 4.43 to 4.28 dB
 
 The design point at tt is gm1 = 56 mS and gm4 = 63 mS (6.2 mA a side),
 RL2 = 92 ohm, A = 7.0, gm2 = 3.9 mS at 0.36 mA, RL1 = 240 ohm,
-gm5 = 22 mS and gm6 = 18 mS at 2.5 mA, and Rout = 40 ohm. The supply current
-is 19.7 mA (op runs of the schematic at tt) and the differential gain 18.4 dB
+gm5 = 21 mS and gm6 = 18 mS at 2.4 mA, and Rout = 60 ohm. The supply current
+is 19.4 mA (op runs of the schematic at tt) and the differential gain 21.0 dB
 (ac bench, tt, whole LNA extracted).
 
 Sizing
@@ -370,6 +373,119 @@ The largest gate voltage of M1, M2 and M5 during start-up and power-down is
 the supply itself (1.98 V at fast_cold), and the supply current settles within
 43 us at every corner (startup bench, whole LNA extracted, worst at slow_cold).
 
+Gain step
+---------
+
+gain_low high takes 6 dB off the gain for strong channels, so that the mixer
+sees 6 dB less signal. gain_low low is the full gain, so an SoC that never
+drives the pin gets the LNA as before. The step halves the output stage's
+transconductance after the two paths have been summed, so the match, A, the
+balance RL1 = A Rs and the common-gate noise cancellation do not change.
+
+M5 and M6 are each split into an always-on segment (XM5P, XM6P) and a
+switched segment (XM5SP, XM6SP), and each switched segment is cut at its rail
+end by a switch in its source: an NMOS to vss under M5's (XS5P) and a PMOS to
+vdd over M6's (XS6P). Each switch gets the whole supply as gate drive with no
+body effect, and nothing new touches outp, outn, cgp or csn. The PMOS
+switches take gain_low directly and the NMOS switches take it through one
+inverter in lna_out, so both are on in full gain and both off in low gain.
+The remaining segments run at the same current density as before, so the
+M5 loop holds the outputs at Vgs5 in both modes (0.862 and 0.863 V at tt, op
+runs of the schematic).
+
+The switched segment is 8 of each device's 14 fingers, not half. Halving
+the devices doubles their output resistance, and at tt the op gives
+ro5 = 2.3 kohm and ro6 = 450 ohm a side against Rout of 60 ohm and the
+mixer's 2 kohm, so equal segments would give only about 5.5 dB. With the
+switched fraction x and the ratio r of the devices' output conductance to
+the rest of the output node's, the step is (1 + (1 - x) r)/((1 - x)(1 + r)),
+which for 6.0 dB needs x = (1 + r)/(2 + r), about 0.55 at tt. 8 of 14
+fingers (0.57) gives 6.10 dB at tt with the switches' degeneration counted.
+r is largest at the fast corners, where ro6 falls to 240 ohm, so the step is
+smallest there.
+
+In full gain each switch degenerates its segment by 1/(1 + Ron gm). The PMOS
+switch was sized from the gm/ID tables' on-resistance at zero drain voltage
+(``ron_ohm_um``, 3660 ohm um at 1.62 V of gate drive and slow_cold) for
+Ron gm = 0.04 with its segment. The NMOS switch is drawn in M5's row, so at
+M5's length. The tables give it 875 ohm um at slow_cold, but its
+on-resistance rises 1.7 times at 85 C while the constant-gm bias holds the
+segment's gm, so it is sized at the hot corners instead. The products are
+0.022 to 0.047 for the NMOS and 0.037 to 0.039 for the PMOS over the five
+corners (op bench, schematic), so gm5/gm6 moves by less than 1%.
+
+The step costs about 0.4 in F - 1 at slow_hot, because halving gm_o doubles
+the M5 and M6 terms and multiplies the Rout term by 1/(1 - x)^2, about 4.7.
+Rout was raised from 40 to 60 ohm (two units a side instead of three) to lower
+that term. It brought the low-gain NF at slow_hot from 5.33 to 5.10 dB and the
+full-gain NF from 4.35 to 4.29 dB, and cost f_high at slow_hot, which went
+from 1.35 to 1.28 GHz (all on the whole LNA extracted). The low-gain NF still
+misses its 5.0 dB target at slow_hot (1 GHz) and at fast_hot (40 MHz, where
+M5's flicker noise is doubled). ``doc/failures.rst`` records the attempts.
+
+These figures are from the ac, ac_low and noise benches on the whole LNA
+extracted, at the five corners. The low-gain NF is from a copy of the noise
+deck with the vgain source at vdd, run outside the project with the same
+extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain full / low (dB)
+     - Step (dB)
+     - Step flatness (dB)
+     - f_high full / low (GHz)
+     - f_low low (MHz)
+     - Peaking low (dB)
+     - NF full / low (dB)
+   * - tt
+     - 21.02 / 14.93
+     - 6.10
+     - 0.15
+     - 1.51 / 1.59
+     - 0.77
+     - 0.51
+     - 3.48 / 4.15
+   * - slow_hot
+     - 20.30 / 14.02
+     - 6.28
+     - 0.18
+     - 1.28 / 1.34
+     - 0.57
+     - 0.72
+     - 4.29 / 5.10
+   * - slow_cold
+     - 20.53 / 14.21
+     - 6.32
+     - 0.19
+     - 1.31 / 1.38
+     - 0.61
+     - 0.66
+     - 3.02 / 3.69
+   * - fast_cold
+     - 20.92 / 15.09
+     - 5.82
+     - 0.10
+     - 1.91 / 2.00
+     - 1.06
+     - 0.34
+     - 2.89 / 3.73
+   * - fast_hot
+     - 18.11 / 12.16
+     - 5.95
+     - 0.10
+     - 1.86 / 1.94
+     - 0.95
+     - 0.33
+     - 4.12 / 5.21
+
+The supply current falls from 19.4 to 16.8 mA at tt in low gain, 35.0 mW
+against 30.3 mW (op runs of the schematic). With en low the supply current
+is the same whichever level gain_low has (1.9 uA at fast_hot, op runs of the
+schematic), because the inverter is the only new path from vdd and it is
+static.
+
 Crossings
 ---------
 
@@ -554,7 +670,12 @@ and RL2 came out 12 to 20% high and the NF 0.2 dB high at tt.
 The parameters come from the model bench (``python3 -m pigwide.model_bench``),
 which simulates the same netlist as the other benches, the whole LNA extracted.
 It finds each device and resistor by the nets at its terminals, since extraction
-renames them. An operating point of the whole LNA in the benches' fixture gives
+renames them, and expands the subcircuits of a schematic first, so that
+``--schematic`` runs trace the same way. A finger of M5 or M6 whose source is
+not the rail belongs to the switched segment, and the device on that source
+net to the rail is its switch. The segment's gm, gmbs and gds are then
+degenerated by 1/(1 + (gm + gmbs + gds)/gds_switch) from the op, so the model
+sees the whole stage's transconductance in full gain. An operating point of the whole LNA in the benches' fixture gives
 gm, gds and the capacitances of every finger. Two AC points (1 MHz and 500 MHz)
 give the coupling dividers, their corners, and the admittances of the pin, cgp,
 csp and outp, as the current that the devices drive into each node over its
@@ -566,10 +687,10 @@ runs ``.noise`` at 500 MHz and prints nf_error_db against the model. The
 cancellation_balance row holds RL1/(A Rs) between 0.8 and 1.25, and a fault with
 RL1 at the RL2 unit's length (about 180 ohm) brings it to 0.66 to 0.80.
 
-With RL1 moved from 0.68 to 1.33 times A Rs (unit lengths from 1.8 to 4.8 um)
-on the extracted netlist at tt, the model's NF at 500 MHz is within 0.012 dB of
+With RL1 moved from 0.67 to 1.31 times A Rs (unit lengths from 1.8 to 4.8 um)
+on the extracted netlist at tt, the model's NF at 500 MHz is within 0.032 dB of
 ``.noise`` at every point (``make plots``). The NF falls as RL1 rises, from
-3.12 to 2.80 dB, because RL1's own noise falls and the CG path gains, while M2's
+3.10 to 2.78 dB, because RL1's own noise falls and the CG path gains, while M2's
 term stays under 0.03. At 500 MHz the CG path lags the CS path, so the
 cancellation is only partial in any case (the residual is 0.8), and the
 boosted M2 is too small for that to matter. RL1 is held under A Rs for the
@@ -611,6 +732,25 @@ form one row on the axis between the two decoupling banks. The sense pin is
 labelled on met4 between XMC and XMCR and joined to cmcs on met5 in the top
 cell, as vb4 is. The shunt fits inside the old outline, so the core is still
 184,200 um2.
+
+The gain step is drawn in the M5 and M6 rows themselves. Each row holds, from
+the left, the P half's switch, then the four segments as P always-on,
+P switched, N always-on, N switched, mirrored about the axis, and the N half's
+switch at the right end. Every segment is split into two units at mirror
+positions, so it is common-centroid with its twin in the other half, and the
+always-on units, the part that remains in low gain, have the row's centroid
+too. The switch's source diffusion is on the switched segments' source
+track, so no wire but that track lies between the two. These rows carry three
+nets in some bands, so a third m3 track runs between the usual two. The
+M5 and M6 fingers are narrower than before (7.7 and 15.4 um against 9 and
+18 um), and the two rows keep their earlier heights, so that nothing above
+them moved. The inverter lies in the N half's strip between the Rout centre
+decoupling and RL1's vdd track, the free mirror image of the shunt's strip.
+gain_low runs on met4 at x = 48.5 um from the core's lower edge, where it is
+labelled, up past the M6 row to the inverter. gain_low_b rises beside it,
+turns under the MIM row and goes up between CX and C2 to the M5 row. The top
+cell carries gain_low on down into the gap above the bias block, where its pin
+is.
 
 lna_bias is drawn by ``layout/lna_bias.tcl`` in the same way. The constant-gm
 pair is one row (B B A B B, the K = 4 units around the unit device) with a

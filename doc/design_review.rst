@@ -246,3 +246,57 @@ Review of the supply port
        its margin.
      - ac bench at every corner
      - Met. Gain 15.6 dB at fast_hot against 8 dB.
+
+Review of the gain step
+-----------------------
+
+The first plan for the gain step (a shunt across the outputs with a
+transmission gate at its midpoint) was reviewed by reading and hand
+calculation before it was designed, and R3 of the review of revision 4
+reworked its noise budget. Figures are from ``signoff sim`` runs of
+``signoff/lna.toml`` at the five corners on the whole LNA extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 14 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - G1
+     - The midpoint switch sits at the output common mode with body effect
+       and does not turn on at slow_cold, so the step falls to about 0.35 dB.
+     - serious
+     - Switched segments of M5 and M6 cut at their rail ends by source
+       switches with the whole supply as gate drive.
+     - ac_low bench at slow_cold (own row step_500m, 5.5 to 6.5 dB)
+     - Met. 6.32 dB at slow_cold.
+   * - G2
+     - A midpoint switch big enough would put about 2 pF on each output and
+       bring f_high to about 1.05 GHz.
+     - serious
+     - As G1, with nothing added on outp, outn, cgp or csn.
+     - ac bench at slow_hot (f_high), ac_low bench's step flatness at every
+       corner (own row step_flatness, 0.5 dB at most)
+     - Met. f_high 1.28 GHz at slow_hot, flatness 0.19 dB at worst
+       (slow_cold).
+   * - G3
+     - Equal segments give about 5.4 dB, because the remaining segments'
+       output resistance doubles.
+     - minor
+     - The switched segment is 8 of 14 fingers, set from the op's ro5 and
+       ro6.
+     - ac_low bench at fast_hot and fast_cold (own row step_500m)
+     - Met. 5.82 dB at fast_cold, 5.95 dB at fast_hot, 6.10 dB at tt.
+   * - R3
+     - Low-gain NF at slow_hot and 1 GHz has no margin against 5.0 dB.
+     - serious
+     - Rout raised from 40 to 60 ohm at no extra current. A wider M5 was
+       tried and not kept (``doc/failures.rst``).
+     - noise bench with gain_low high, at every corner (run outside CI, no
+       row yet)
+     - Open. 5.10 dB at slow_hot (1 GHz) and 5.21 dB at fast_hot (40 MHz),
+       listed in ``signoff/pending``.

@@ -308,3 +308,83 @@ The first drawing of the shunt failed Magic's met4.5b and KLayout's m4.5ab in
 one place. The 4.3 um wide cmcs pad for the top cell's sense join lay 0.35 um
 from the g1p channel, and met4 wider than 3 um needs 0.4 um. The pad's edge now
 lies 0.45 um from the channel (``signoff/lna_core.toml``).
+
+Benches that ran only on the extraction
+---------------------------------------
+
+The ac bench probed the M1 and M4 gates as ``xlna.xcore.xcs_g1p``, the flat
+name of the extraction, so on the schematic (``signoff sim ... --schematic``)
+it stopped with "no writable vector found". The model bench traced only a flat
+netlist and failed on the schematic with "0 nets for M1's gate". The ac bench
+now probes ``xlna.xcore.xcs.g1p``, the schematic's name, which signoff maps
+onto the extraction, and the model bench expands the schematic's
+subcircuits before it traces the nets.
+
+Gain step: switches sized from the saturated gm
+-----------------------------------------------
+
+The first source switches were sized with 1/gm from the gm/ID tables (taken
+at 0.6 V across the device) as their on-resistance. At slow_cold the op gave
+Ron gm of 0.015 for the NMOS and 0.034 for the PMOS against 0.05 for both, so
+the NMOS was three times too large and the two degenerated their segments
+unequally (op bench, schematic). The tables now also give the on-resistance at
+zero drain voltage (``ron_ohm_um``), which agrees with the op within 1%.
+
+Gain step: NMOS switch above its Ron gm at 85 C
+-----------------------------------------------
+
+Sized at slow_cold, the NMOS switch gave Ron gm of 0.073 at fast_hot and 0.059
+at slow_hot, since its on-resistance rises with temperature while the
+constant-gm bias holds its segment's gm. The PMOS stayed at 0.04 at every
+corner. The NMOS switch is now sized at the hot corners, 0.047 at worst
+(op bench, schematic).
+
+Gain step: low-gain NF over 5.0 dB
+----------------------------------
+
+The plan expected about 4.97 dB of low-gain NF at slow_hot and 1 GHz. On the
+whole LNA extracted it is 5.10 dB there and 5.21 dB at fast_hot and 40 MHz,
+where the flicker noise of the remaining M5 segment is doubled. Three
+attempts were run on the extraction (noise bench with gain_low high, ac bench
+in full gain, at slow_hot and fast_hot), each with no extra current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Low-gain NF, slow_hot / fast_hot (dB)
+     - Full-gain NF, slow_hot (dB)
+     - f_high, slow_hot (GHz)
+     - Peaking, slow_hot (dB)
+   * - Rout 40 ohm, M5 108 um
+     - 5.33 / 5.41
+     - 4.35
+     - 1.35
+     - 0.78
+   * - Rout 60 ohm, M5 108 um (kept)
+     - 5.10 / 5.21
+     - 4.29
+     - 1.28
+     - 0.86
+   * - Rout 60 ohm, M5 126 um at the same current
+     - 5.07 / 5.14
+     - 4.28
+     - 1.26
+     - 0.93
+
+A wider M5 lowers the Rout and M6 terms a little but loads cgp, and its
+peaking leaves 0.07 dB to the limit, so it was not kept. On the schematic,
+with an earlier split of 8 and 10 fingers, Rout at 60 ohm with M5 at 144 um
+or at 126 um and L = 0.3 um, and Rout at 72 ohm alone each brought fast_hot
+to 4.98 to 5.09 dB, but with f_high of 1.48 to 1.52 GHz at slow_hot on the
+schematic, which extraction lowers by about 17%. The target stays open in
+``signoff/pending``.
+
+Gain step layout: shunt row over RL1's vdd track
+------------------------------------------------
+
+With M6 at 15.4 um fingers instead of 18 um its row was 2.6 um lower, and so
+were RL2 and RL1 above it. The strip between the Rout centre decoupling and
+RL1's vdd track then no longer held the shunt's rows, and the layout script
+stopped at "the shunt's XMC row reaches RL1's vdd track". The M6 and M5 rows
+now keep the heights of their earlier fingers, so nothing above them moves.

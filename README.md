@@ -31,51 +31,66 @@ is described in `doc/design.rst`, the review findings and their status in
 
 ## Results
 
-Every figure below is from one run of `make signoff` (`signoff run` on each
-configuration in `signoff/`) over the five corners tt, slow_hot, slow_cold,
-fast_cold and fast_hot, on the whole LNA drawn and extracted (capacitance
-only). Rows of the specification at tt alone say so. The model row compares
-the Python model with `.noise` on the same extracted netlist.
+The figures below are from `signoff sim signoff/lna.toml` runs of the ac,
+ac_low, noise, sparam, loops, supply and model benches at the five corners
+tt, slow_hot, slow_cold, fast_cold and fast_hot, and from `signoff run` on
+`signoff/lna_core.toml`, `signoff/lna_top.toml` and `signoff/lna_bias.toml`,
+all with the gain step and on the LNA drawn and extracted (capacitance
+only). Rows marked "before the gain step" are from the last whole run of
+`make signoff` on the design without it. Their benches (the transients and the
+mismatch samples) were not rerun, and `signoff/pending` lists them. Rows of
+the specification at tt alone say so. The model row compares the Python model
+with `.noise` on the same extracted netlist.
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| differential gain at 500 MHz | 8 dB min | 15.6 dB | fast_hot |
-| upper -3 dB frequency | 1.2 GHz min | 1.36 GHz | slow_hot |
-| lower -3 dB frequency | 20 MHz max | 1.04 MHz | fast_cold |
-| gain peaking, 10 MHz to 10 GHz | 1 dB max | 0.77 dB | slow_hot |
-| NF, 40 MHz to 1 GHz | 4.5 dB max | 4.31 dB | slow_hot |
-| differential S11, 40 MHz to 1 GHz | -8 dB max | -9.70 dB | slow_hot |
-| Rollett K, 10 MHz to 10 GHz | 1 min | 114 | slow_cold |
-| IIP3, 450 and 460 MHz tones | -12 dBm min | -8.1 dBm | tt only |
-| supply power | 36 mW max | 35.2 mW | tt only |
-| 500 MHz gain in transient | 8 dB min | 15.6 dB | fast_hot |
-| start-up settling | 50 us max | 43.1 us | slow_cold |
-| supply current once started | 5 mA min | 11.6 mA | slow_cold |
-| ringing after kicks, 1 nH feed | 2 mV max | 0.0068 mV | fast_hot |
-| model against simulated NF at 500 MHz | 0.5 dB max | 0.10 dB | slow_hot |
-| ringing after kicks, 10 nH feed (own row) | 2 mV max | 0.0068 mV | fast_hot |
-| ringing after kicks, 100 nH and 1 ohm feed (own row) | 2 mV max | 0.0058 mV | fast_hot |
-| lowest supply conductance, 1 MHz to 5 GHz (own row) | 0 S min | +21.8 mS | fast_cold |
-| the same over 30 mismatch samples (own row) | 0 S min | +19.1 mS | tt |
+| differential gain at 500 MHz | 8 dB min | 18.1 dB | fast_hot |
+| upper -3 dB frequency | 1.2 GHz min | 1.28 GHz | slow_hot |
+| lower -3 dB frequency | 20 MHz max | 1.02 MHz | fast_cold |
+| gain peaking, 10 MHz to 10 GHz | 1 dB max | 0.86 dB | slow_hot |
+| NF, 40 MHz to 1 GHz | 4.5 dB max | 4.29 dB | slow_hot |
+| differential S11, 40 MHz to 1 GHz | -8 dB max | -9.64 dB | slow_hot |
+| Rollett K, 10 MHz to 10 GHz | 1 min | 82.7 | slow_cold |
+| IIP3, 450 and 460 MHz tones (before the gain step) | -12 dBm min | -8.1 dBm | tt only |
+| supply power (before the gain step) | 36 mW max | 35.2 mW | tt only |
+| 500 MHz gain in transient (before the gain step) | 8 dB min | 15.6 dB | fast_hot |
+| start-up settling (before the gain step) | 50 us max | 43.1 us | slow_cold |
+| supply current once started (before the gain step) | 5 mA min | 11.6 mA | slow_cold |
+| ringing after kicks, 1 nH feed (before the gain step) | 2 mV max | 0.0068 mV | fast_hot |
+| model against simulated NF at 500 MHz | 0.5 dB max | 0.12 dB | slow_hot |
+| gain step at 500 MHz (own row) | 5.5 to 6.5 dB | 5.82 and 6.32 dB, 6.10 dB at tt | fast_cold, slow_cold |
+| gain step flatness, 40 MHz to 1 GHz (own row) | 0.5 dB max | 0.19 dB | slow_cold |
+| upper -3 dB frequency in low gain (own row) | 1.2 GHz min | 1.34 GHz | slow_hot |
+| lower -3 dB frequency in low gain (own row) | 20 MHz max | 1.06 MHz | fast_cold |
+| gain peaking in low gain (own row) | 1 dB max | 0.72 dB | slow_hot |
+| ringing after kicks, 10 nH feed (own row, before the gain step) | 2 mV max | 0.0068 mV | fast_hot |
+| ringing after kicks, 100 nH and 1 ohm feed (own row, before the gain step) | 2 mV max | 0.0058 mV | fast_hot |
+| lowest supply conductance, 1 MHz to 5 GHz (own row) | 0 S min | +26.9 mS | fast_cold |
+| the same over 30 mismatch samples (own row, before the gain step) | 0 S min | +19.1 mS | tt |
 | M4 and M5 bias loop phase margin (own rows) | 45 deg min | 63 deg | slow_cold |
 | shunt loop phase margin (own row) | 45 deg min | 57 deg | slow_cold |
-| supply current with en low (own row) | 10 uA max | 2.3 uA | fast_hot |
-| largest device voltage in start-up (own row) | 2.0 V max | 1.98 V | fast_cold |
+| supply current with en low (own row, before the gain step) | 10 uA max | 2.3 uA | fast_hot |
+| largest device voltage in start-up (own row, before the gain step) | 2.0 V max | 1.98 V | fast_cold |
 | RL1 against A Rs, from the model (own row) | 0.8 to 1.25 | 0.85 | fast_cold |
-| gain, NF, S11 and K over 30 mismatch samples (own rows) | as above | 17.8 dB, 3.59 dB, -9.72 dB, 120 | tt |
-| NF at tt (stretch) | 3.0 dB max | 3.50 dB, missed | tt |
-| common-mode conversion, 30 samples (stretch) | -30 dB max | -15.5 dB, missed | tt |
-| core gain, drawn core alone (`lna_core`) | 8 dB min | 15.6 dB | fast_hot |
-| bias settling, drawn bias block alone (`lna_bias`) | 50 us max | 40.7 us | slow_cold |
-| gain of the drawn top cell (`lna_top`) | 8 dB min | 15.6 dB | fast_hot |
+| gain, NF, S11 and K over 30 mismatch samples (own rows, before the gain step) | as above | 17.8 dB, 3.59 dB, -9.72 dB, 120 | tt |
+| NF at tt (stretch) | 3.0 dB max | 3.48 dB, missed | tt |
+| common-mode conversion, 30 samples (stretch, before the gain step) | -30 dB max | -15.5 dB, missed | tt |
+| core gain, drawn core alone (`lna_core`) | 8 dB min | 18.1 dB | fast_hot |
+| bias settling, drawn bias block alone (`lna_bias`) | 50 us max | 40.8 us | slow_cold |
+| gain of the drawn top cell (`lna_top`) | 8 dB min | 18.1 dB | fast_hot |
 
-The whole LNA is 284,100 um2 (lna.area_um2), of which the core is
+The low-gain NF (noise bench with gain_low high) is 5.10 dB at slow_hot and
+5.21 dB at fast_hot against the design's 5.0 dB target, and is listed in
+`signoff/pending`. `doc/design.rst` (Gain step) has both modes at every
+corner.
+
+The whole LNA is 284,140 um2 (lna.area_um2), of which the core is
 184,200 um2 (lna_core.area_um2) and the bias block 44,000 um2. Each of the three cells passes DRC (Magic and KLayout) and
 LVS (netgen). Four planted faults are caught: M6's gates drawn on their own
 half (LVS in `lna_core`, and the transient gain of the whole LNA), RL1 at
 the RL2 unit's length (the model's balance row), and the shunt amplifier's gate
 filter capacitor joined on the wrong side of its resistor (the supply
-conductance row).
+conductance row). Since the gain step only the first, in `lna_core`, was run.
 
 ![Layout of the whole LNA](doc/layout_lna.png)
 
@@ -84,7 +99,7 @@ conductance row).
 The core holds an active shunt (`spice/lna_shunt.spice`) that holds the
 common-source pair's common mode at AC ground, so that the supply pin is a
 positive conductance from 1 MHz to 5 GHz at every corner. Below about 300 kHz
-it is still negative (-20 mS at 100 kHz, fast_cold), which `signoff/pending`
+it is still negative (-14 mS at 100 kHz, fast_cold), which `signoff/pending`
 lists. `doc/design.rst` (Supply port) explains the cause and the shunt.
 
 The curves are from the ac and noise benches on the extracted LNA, plotted by
