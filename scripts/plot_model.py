@@ -82,7 +82,7 @@ def main():
     arguments = parser.parse_args()
 
     run = ROOT / arguments.model_run
-    p = model.load_parameters(run / "model_parameters.json")
+    p = model.load_parameters(run / "model_parameters_full.json")
     work = ROOT / arguments.work
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         points = list(pool.map(lambda length: simulate_point(run, length, work / f"l{length:g}"), RL1_LENGTHS))

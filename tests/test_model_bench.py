@@ -146,6 +146,43 @@ def test_a_switch_that_does_not_conduct_fails():
         model_bench.degeneration(core, op_values(core, 0.0), "m6", "n")
 
 
+def low_gain_values(core, segment_id):
+    """op_values with the switched segments' drain current set to segment_id."""
+    values = op_values(core, 1e-12)
+    for role in ("m5", "m6"):
+        for half in "pn":
+            source = core.segment_source(role, half)
+            for element in core.devices(role, half):
+                if source in (element.nets[0], element.nets[2]):
+                    values[f"{model_bench.device_path(core, element).lower()}[id]"] = segment_id
+    return values
+
+
+def test_low_gain_leaves_out_the_switched_segments():
+    core = Core(netlist())
+    roles = model_bench.operating_point(core, low_gain_values(core, 1e-6), "low")
+    assert roles["m5"]["gm"] == pytest.approx(10e-3)
+    assert roles["m6"]["id"] == pytest.approx(0.1)
+    assert sum(roles["m5"]["sizes"].values()) == 1
+    assert roles["m1"]["gm"] == pytest.approx(20e-3)
+
+
+def test_low_gain_with_a_segment_still_on_fails():
+    core = Core(netlist())
+    with pytest.raises(BenchError, match="still carries"):
+        model_bench.operating_point(core, low_gain_values(core, 0.05), "low")
+
+
+def test_the_low_gain_deck_drives_gain_low_high():
+    core = Core(netlist())
+    name, lines = model_bench.lna_deck(core, "header.spice", "netlist.spice", "low")
+    assert name == "model_lna_low.sp"
+    assert "vgain gain 0 dc {vdd}" in lines
+    assert any(line.startswith("write low_ac_mid.raw") for line in lines)
+    _, lines = model_bench.lna_deck(core, "header.spice", "netlist.spice")
+    assert "vgain gain 0 dc 0" in lines
+
+
 def test_a_missing_device_fails():
     with pytest.raises(BenchError, match="M2's gate, p"):
         Core(netlist(drop="Xp7 "))
