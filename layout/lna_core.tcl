@@ -14,8 +14,12 @@ set size(XM5S) {61.6  0.25 8  1}
 set size(XM6S) {123.2 0.15 8  1}
 set size(XS5)  {369.6 0.25 48 1}
 set size(XS6)  {739.2 0.15 48 1}
-set size(XINVN) {4    0.15 1  1}
-set size(XINVP) {4    0.15 1  1}
+set size(XINVP) {20   0.15 4  1}
+set size(XINVN) {10   0.15 2  1}
+set size(XBUFP) {8    0.15 1  1}
+set size(XBUFN) {4    0.15 1  1}
+set size(XDRVP) {20   0.15 4  1}
+set size(XDRVN) {10   0.15 2  1}
 set size(XMEN) {4    0.15 1  1}
 # MOS decoupling, both halves together: XDC1..4 of lna_cs (XDCN, PMOS with its n-well on vss)
 # and of lna_out (XDCP)
@@ -51,6 +55,7 @@ set size(XC4)  {86 86}
 set size(XC5)  {32 32}
 set size(XCX)  {20 20}
 set size(XCS)  {39 39}
+set size(XCK)  {2.0 2.0}
 
 # the first two entries are lengths: keep them real, so that no division truncates
 foreach name [array names size] {
@@ -568,8 +573,8 @@ set y [pair_row XM4 pfet_01v8 {p {D csp S vdd G g4p} n {D csn S vdd G g4n}} $ypm
 # The step rows keep the height that 18 um (M6) and 9 um (M5) fingers gave, so that the rows
 # above them and the top cell's joins stay where they were.
 set y [step_row XM6 pfet_01v8 {
-    wp {D vdd S s6p G gain_low} pa {D outp S vdd G csn} ps {D outp S s6p G csn}
-    wn {D vdd S s6n G gain_low} na {D outn S vdd G csp} ns {D outn S s6n G csp}} [expr {$y + $gap + 1.3}]]
+    wp {D vdd S s6p G gain_low_p} pa {D outp S vdd G csn} ps {D outp S s6p G csn}
+    wn {D vdd S s6n G gain_low_p} na {D outn S vdd G csp} ns {D outn S s6n G csp}} [expr {$y + $gap + 1.3}]]
 set y [expr {$y + 1.3}]
 lassign $size(XMEN) W L nf
 set y [mos_row pfet_01v8 $L [expr {double($W) / $nf}] [list [list x $nf]] {x {D cmcs S vdd G en}} 0 [expr {$y + $gap}]]
@@ -869,26 +874,121 @@ R m4 [expr {$xleft - 0.3}] [expr {$ty + 1.5}] [expr {$xgr + 0.3}] [expr {$ty + 2
 R m4 [expr {$xleft - 0.3}] [expr {$ty + 0.05}] [expr {$xleft + 0.3}] [expr {$ty + 2.1}]
 V 3 [expr {$xleft - 0.2}] [expr {$ty + 0.05}] [expr {$xleft + 0.2}] [expr {$ty + 0.45}]
 
-# ---- the gain step's inverter -----------------------------------------------------------------
+# ---- the gain step's switch drivers ------------------------------------------------------------
 # In the N half's strip between the cmout decoupling and RL1's vdd track, which the shunt leaves
-# free on that side: the PMOS inner, its source strapped up to RL1's vdd track, the NMOS outer,
-# its vss out to the side channel.
-set xinv [expr {$x_in + 4}]
-foreach {name model rail tags} {XINVP pfet_01v8 vdd inv XINVN nfet_01v8 vss {inv side}} {
-    lassign $size($name) W L nf
-    set units [list [list i $nf]]
+# free on that side. From the inside: the PMOS row (XINVP, XDRVP), the gain_low_a channel, the
+# NMOS row (XINVN, XDRVN) with its vss out to the side channel, and the small inverter (XBUFP,
+# XBUFN). Both rows list the inverter first, so each track height carries one net across the strip
+# and every track can run over the other units to its channel.
+
+# A single finger with its drain and gate tracks at given heights, since mos_row puts a finger
+# of another width on other heights than the driver rows'. In a tie ring from ry0 to ry1, the
+# drain leaves on an m1 stub to the left and rises on m2 to its track at ydrain, the source joins
+# the ring on an m1 stub to the right, and the top gate contact rises on m2 to its track at ygate.
+proc small_mos {model L W xc yc ry0 ry1 drain gate ydrain ygate tags} {
+    put $model u[incr ::nunit] $xc $yc w $W l $L nf 1 guard 0
+    set rx0 [expr {$xc - 1.9}]; set rx1 [expr {$xc + 1.9}]
+    R m1 [expr {$xc - 1.18}] [expr {$yc - 0.2}] [expr {$xc - 0.105}] [expr {$yc + 0.2}]
+    V 1 [expr {$xc - 1.13}] [expr {$yc - 0.13}] [expr {$xc - 0.87}] [expr {$yc + 0.13}]
+    lassign $ydrain t0 t1
+    R m2 [expr {$xc - 1.15}] [expr {$yc - 0.18}] [expr {$xc - 0.85}] [expr {$t1 - 0.05}]
+    V 2 [expr {$xc - 1.14}] [expr {$t0 + 0.1}] [expr {$xc - 0.86}] [expr {$t1 - 0.1}]
+    track $drain [expr {$xc - 1.3}] [expr {$xc - 0.7}] $t0 $t1 $tags
+    R m1 [expr {$xc + 0.105}] [expr {$yc - 0.2}] $rx1 [expr {$yc + 0.2}]
+    # both gate contacts get 0.6 um of m1, for the minimum area
+    set y0 [expr {$yc + $W / 2 + 0.16}]
+    R m1 [expr {$xc - 0.3}] $y0 [expr {$xc + 0.3}] [expr {$y0 + 0.5}]
+    R m1 [expr {$xc - 0.3}] [expr {$yc - $W / 2 - 0.16}] [expr {$xc + 0.3}] [expr {$yc - $W / 2 - 0.39}]
+    V 1 [expr {$xc - 0.25}] [expr {$y0 + 0.12}] [expr {$xc + 0.25}] [expr {$y0 + 0.38}]
+    lassign $ygate t0 t1
+    R m2 [expr {$xc - 0.3}] [expr {min($y0, $t0)}] [expr {$xc + 0.3}] [expr {max($y0 + 0.5, $t1)}]
+    V 2 [expr {$xc - 0.2}] [expr {$t0 + 0.1}] [expr {$xc + 0.2}] [expr {$t1 - 0.1}]
+    track $gate [expr {$xc - 0.4}] [expr {$xc + 0.4}] $t0 $t1 $tags
+    setbox $rx0 $ry0 $rx1 $ry1
+    if {$model eq "nfet_01v8"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    foreach {x0 y0 x1 y1} [list $rx0 $ry0 $rx0 $ry1  $rx1 $ry0 $rx1 $ry1  $rx0 $ry0 $rx1 $ry0  $rx0 $ry1 $rx1 $ry1] {
+        if {$x0 == $x1} {
+            mcon [expr {$x0 - 0.085}] [expr {$y0 + 0.4}] [expr {$x0 + 0.085}] [expr {$y1 - 0.4}]
+        } else {
+            mcon [expr {$x0 + 0.4}] [expr {$y0 - 0.085}] [expr {$x1 - 0.4}] [expr {$y0 + 0.085}]
+        }
+        R m1 [expr {$x0 - 0.25}] [expr {$y0 - 0.25}] [expr {$x1 + 0.25}] [expr {$y1 + 0.25}]
+    }
+    return [list $rx0 $ry0 $rx1 $ry1]
+}
+
+set xdrv [expr {$x_in + 4}]
+foreach {row model rail tags} {P pfet_01v8 vdd inv N nfet_01v8 vss {inv side}} {
+    set units {}; set nets {}
+    foreach {unit name drain gate} [list inverter XINV$row gain_low_b gain_low driver XDRV$row gain_low_p gain_low_a] {
+        lassign $size($name) W L nf
+        lappend units [list $unit $nf]
+        lappend nets $unit [list D $drain S $rail G $gate]
+    }
     set width [row_width $L $units]
-    set top [mos_row $model $L [expr {double($W) / $nf}] $units [list i [list D gain_low_b S $rail G gain_low]] \
-        [expr {$xinv + $width / 2}] $yshunt $tags]
-    if {$top > $yvdd0 + 1.1} { error "the inverter's $name row reaches RL1's vdd track" }
-    set rings($name) $::ring
-    set xinv [expr {$xinv + $width + 2.5}]
+    set top [mos_row $model $L [expr {double($W) / $nf}] $units $nets [expr {$xdrv + $width / 2}] $yshunt $tags]
+    if {$top > $yvdd0 + 1.1} { error "the drivers' $row row reaches RL1's vdd track" }
+    set rings($row) $::ring
+    if {$row eq "P"} { set xchannel_a [expr {$xdrv + $width + 2}] }
+    set xdrv [expr {$xdrv + $width + 4}]
 }
 lassign [lindex [tracks_of vdd inv] 0] - - y0 y1
-set x [expr {([lindex $rings(XINVP) 0] + [lindex $rings(XINVP) 2]) / 2}]
+set x [expr {([lindex $rings(P) 0] + [lindex $rings(P) 2]) / 2}]
 R m4 [expr {$x - 0.5}] [expr {$y0 + 0.1}] [expr {$x + 0.5}] [expr {$yvdd1 - 0.1}]
 V 3 [expr {$x - 0.4}] [expr {$y0 + 0.2}] [expr {$x + 0.4}] [expr {$y1 - 0.2}]
 V 3 [expr {$x - 0.4}] [expr {$yvdd0 + 0.2}] [expr {$x + 0.4}] [expr {$yvdd1 - 0.2}]
+
+# the small inverter on the rows' upper gate tracks (gain_low and gain_low_a), as tall as the rows
+set ygate [lrange [lindex [tracks_of gain_low inv] end] 2 3]
+set ydrain [lrange [lindex [tracks_of gain_low_a inv] end] 2 3]
+lassign $rings(P) - ry0 - ry1
+set yc [expr {($ry0 + $ry1) / 2}]
+foreach {name model} {XBUFP pfet_01v8 XBUFN nfet_01v8} {
+    lassign $size($name) W L
+    set rings($name) [small_mos $model $L $W [expr {$xdrv + 1.9}] $yc $ry0 $ry1 gain_low_a gain_low $ydrain $ygate inv]
+    set xdrv [expr {$xdrv + 6.3}]
+}
+
+# XBUFP's ring up to RL1's vdd track; XBUFN's ring onto the NMOS row's vss track, which runs over it
+lassign $rings(XBUFP) x0 - x1 y
+set x [expr {($x0 + $x1) / 2}]
+V 1 [expr {$x - 0.4}] [expr {$y - 0.13}] [expr {$x + 0.4}] [expr {$y + 0.13}]
+V 2 [expr {$x - 0.4}] [expr {$y - 0.14}] [expr {$x + 0.4}] [expr {$y + 0.14}]
+V 3 [expr {$x - 0.4}] [expr {$y - 0.16}] [expr {$x + 0.4}] [expr {$y + 0.16}]
+R m4 [expr {$x - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.5}] [expr {$yvdd1 - 0.1}]
+V 3 [expr {$x - 0.4}] [expr {$yvdd0 + 0.2}] [expr {$x + 0.4}] [expr {$yvdd1 - 0.2}]
+lassign [lindex [tracks_of vss inv] 0] - - t0 t1
+foreach rx [list [lindex $rings(XBUFN) 0] [lindex $rings(XBUFN) 2]] {
+    V 1 [expr {$rx - 0.13}] [expr {$t0 + 0.1}] [expr {$rx + 0.13}] [expr {$t1 - 0.1}]
+    V 2 [expr {$rx - 0.14}] [expr {$t0 + 0.1}] [expr {$rx + 0.14}] [expr {$t1 - 0.1}]
+}
+
+# ---- the gain step's charge compensation -------------------------------------------------------
+# XCKP and XCKN beside the M5 row, above CX, with their tops level with C5's, so that the top
+# plate bar of each reaches C5's bar (g5p, g5n). The bottom plates rise on m3 to the M5 row's
+# lower gain_low_b track, which on the N side already runs out to its channel between CX and C2.
+lassign $size(XCK) w l
+if {$w < 2 || $l < 2} { error "XCK: the kit's MIM generator draws nothing under 2 um by 2 um" }
+set n [expr {int(ceil(max($w, $l) / 30.0))}]
+set width [expr {$n * ([g [expr {$w / $n}]] + 3.06) - 1.2}]
+set yck [expr {$ymim + $height(XC5) - $n * ([g [expr {$l / $n}]] + 1.6)}]
+set ylow 1e9
+foreach t [tracks_of gain_low_b c] {
+    lassign $t x0 x1 y0 y1
+    if {$y0 > $ymim && $y0 < $ylow} { set ylow $y0; set ytrack [list $x0 $x1 $y0 $y1] }
+}
+lassign $ytrack xleft - t0 t1
+foreach s {-1 1} h {p n} {
+    upvar 0 mim$h m
+    set outer [expr {abs([lindex $m(XC5) [expr {$s < 0 ? 0 : 1}]])}]
+    set x0 [expr {$s < 0 ? -($outer + 3.1 + $width) : $outer + 3.1}]
+    lassign [mim $w $l $x0 $yck [expr {$s > 0}] top] - - bx0 bx1
+    R m4 [expr {$s < 0 ? $bx0 : [lindex $m(XC5) 3]}] [expr {$ymim + $height(XC5) + 0.4}] \
+        [expr {$s < 0 ? [lindex $m(XC5) 2] : $bx1}] [expr {$ymim + $height(XC5) + 1.8}]
+    set xe [expr {$s < 0 ? $x0 : $x0 + $width}]
+    R m3 $xe [expr {$yck + 0.6}] [expr {$xe - $s * 0.8}] $t1
+    if {$s < 0} { R m3 $xe $t0 $xleft $t1 }
+}
 
 # ---- channels -------------------------------------------------------------------------------
 channel vss 0 2
@@ -918,10 +1018,12 @@ channel vss [expr {-($x_in - 7.25)}] 3 {side XMS}
 channel vss [expr {-($x_side + 1)}] 2 {XCC XMNR}
 channel vb_cg $xmid(XMNR) 1.5 {c XMNR}
 
-# the gain step's lines on the N side: gain_low up from the core's lower edge to the M6 row and
-# the inverter; gain_low_b up from the inverter, right under the MIM row, and up between CX and
-# C2 to the M5 row
-channel gain_low 48.5 1.5 {c inv} 0.5
+# the gain step's lines on the N side: gain_low up from the core's lower edge to the drivers;
+# gain_low_p from the drivers down to the M6 row; gain_low_a between the driver rows; gain_low_b
+# up from the drivers, right under the MIM row, and up between CX and C2 to the M5 row
+channel gain_low 48.5 1.5 inv 0.5
+channel gain_low_p 51.5 1.5 {c inv}
+channel gain_low_a $xchannel_a 1.5 inv
 set yjog [expr {$ymim - 4.5}]
 track gain_low_b 53.25 74.05 $yjog [expr {$yjog + 0.6}] {inv c}
 channel gain_low_b 54 1.5 inv

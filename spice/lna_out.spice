@@ -32,12 +32,27 @@ XM6SN outn csp s6n vdd sky130_fd_pr__pfet_01v8 W=123.2 L=0.15 nf=8 ad=17.86 as=2
 * for 0.047 at fast_hot and 0.022 at slow_cold (op bench, schematic).
 XS5P s5p gain_low_b vss vss sky130_fd_pr__nfet_01v8 W=369.6 L=0.25 nf=48 ad=53.59 as=55.83 pd=383.5 ps=399.5
 XS5N s5n gain_low_b vss vss sky130_fd_pr__nfet_01v8 W=369.6 L=0.25 nf=48 ad=53.59 as=55.83 pd=383.5 ps=399.5
-XS6P s6p gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=739.2 L=0.15 nf=48 ad=107.2 as=111.6 pd=753.1 ps=784.5
-XS6N s6n gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=739.2 L=0.15 nf=48 ad=107.2 as=111.6 pd=753.1 ps=784.5
+XS6P s6p gain_low_p vdd vdd sky130_fd_pr__pfet_01v8 W=739.2 L=0.15 nf=48 ad=107.2 as=111.6 pd=753.1 ps=784.5
+XS6N s6n gain_low_p vdd vdd sky130_fd_pr__pfet_01v8 W=739.2 L=0.15 nf=48 ad=107.2 as=111.6 pd=753.1 ps=784.5
 
-* gain_low inverter for the NMOS switches, small since gain_low is a static pin
-XINVP gain_low_b gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XINVN gain_low_b gain_low vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Switch drivers. Both switch pairs must turn within a gate delay of each other, or the
+* segments' current difference charges the Rout centre decoupling and the output common mode
+* jumps. The NMOS switches take gain_low through one strong inverter, the PMOS switches through
+* a small and a strong one. Each strong inverter drives about 2 pF of switch gate.
+XINVP gain_low_b gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XINVN gain_low_b gain_low vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 8/4 rather than 2/1: the smaller one let the PMOS switches lag, 55 mV of excursion at fast_hot (extracted)
+XBUFP gain_low_a gain_low vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBUFN gain_low_a gain_low vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDRVP gain_low_p gain_low_a vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XDRVN gain_low_p gain_low_a vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* Charge compensation. When XS5 switches, s5p and s5n swing by about 0.6 V and kick the M5 gates
+* through the switched segment's Cgs, and RB5 lets them recover only over about 1 us. gain_low_b
+* moves the other way and puts the charge back. The kit's smallest MIM (2 um, about 9.5 fF) is
+* used, because the M5 row's gain_low_b tracks add 11 fF to g5p and 6 fF to g5n after extraction.
+XCKP g5p gain_low_b sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XCKN g5n gain_low_b sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
 * coupling, about 10x the M5 gate load
 XC5P g5p cgp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
