@@ -591,9 +591,9 @@ M5 and M6 are each split into an always-on segment (XM5P, XM6P) and a
 switched segment (XM5SP, XM6SP), and each switched segment is cut at its rail
 end by a switch in its source: an NMOS to vss under M5's (XS5P) and a PMOS to
 vdd over M6's (XS6P). Each switch gets the whole supply as gate drive with no
-body effect, and nothing new touches outp, outn, cgp or csn. The PMOS
-switches take gain_low directly and the NMOS switches take it through one
-inverter in lna_out, so both are on in full gain and both off in low gain.
+body effect, and nothing new touches outp, outn, cgp or csn. The NMOS
+switches take gain_low through one inverter in lna_out and the PMOS switches
+through two, so both are on in full gain and both off in low gain.
 The remaining segments run at the same current density as before, so the
 M5 loop holds the outputs at Vgs5 in both modes (0.862 and 0.863 V at tt, op
 runs of the schematic).
@@ -619,6 +619,80 @@ segment's gm, so it is sized at the hot corners instead. The products are
 0.022 to 0.047 for the NMOS and 0.037 to 0.039 for the PMOS over the five
 corners (op bench, schematic), so gm5/gm6 moves by less than 1%.
 
+When gain_low changes, the two switched segments must stop or start
+together. Any difference between their currents charges the Rout centre
+decoupling, and the M5 loop takes about a microsecond to bring the outputs
+back, so the output common mode jumps. The switches are therefore driven
+hard. XINVP and XINVN (20 and 10 um) drive the NMOS switches as gain_low_b,
+and a small inverter (XBUFP and XBUFN, 8 and 4 um) followed by XDRVP and
+XDRVN (20 and 10 um) drives the PMOS switches as gain_low_p. Each switch
+pair is about 2 pF of gate, and the two turn within a gate delay of each
+other. A second, slower effect remains. When XS5 opens or closes, the source
+of M5's switched segment (s5p, s5n) moves by up to 0.62 V, and the segment's
+gate-source capacitance kicks the M5 gates by 8 to 11 mV (gain_change bench
+with these nodes saved, schematic, tt, drivers without the MIMs). Those
+gates are held only through RB5, so the outputs drift for about a
+microsecond. A MIM from gain_low_b, which moves the other way, to each M5
+gate (XCKP, XCKN) puts that charge back.
+
+The compensation is the MIM and the wiring together. In the extracted
+netlist the M5 row's gain_low_b tracks, which run the length of the row to
+the switches at its ends, add 11.2 fF to g5p and 6.1 fF to g5n, beside about
+9.5 fF for each MIM. With the small inverter first drawn at 2 and 1 um, the
+schematic was best with MIMs of 2.0 to 2.2 um square (30 mV at tt,
+gain_change bench). On the extraction
+2.2 um gave 50.9 mV at slow_hot, and 2.0 um, the smallest MIM that the kit's
+generator draws, gave 53.9 mV at slow_cold and 54.7 mV at fast_hot. In those
+runs the PMOS switches turned late, which showed as a spike in the first few
+nanoseconds after the change. With the small inverter at 8 and 4 um the
+spike is gone, and with 2 um MIMs every corner is met. The best
+compensation still moves with the corner (slow_cold wants less and fast_hot
+more), so slow_cold keeps the least margin. These are the gain_change
+bench's figures on the whole LNA extracted, with the final design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common-mode excursion (mV)
+     - Gain error 1 us after the change (dB)
+     - Step (dB)
+     - Low-gain power (mW)
+   * - tt
+     - 32.4
+     - 0.024
+     - 6.10
+     - 30.2
+   * - slow_hot
+     - 31.6
+     - 0.012
+     - 6.28
+     - 24.2
+   * - slow_cold
+     - 47.4
+     - 0.007
+     - 6.32
+     - 16.5
+   * - fast_cold
+     - 34.0
+     - 0.029
+     - 5.82
+     - 36.4
+   * - fast_hot
+     - 31.4
+     - 0.021
+     - 5.95
+     - 37.4
+
+The same design on the schematic gives 21 to 30 mV at four corners but
+49.6 mV at fast_hot (gain_change bench, schematic), where the missing track
+coupling leaves it undercompensated. The MIMs and the drivers' wiring load
+g5p and g5n a little, so the ac, ac_low, noise and noise_low benches were
+rerun at tt and slow_hot on the whole LNA extracted. f_high fell from 1.279
+to 1.274 GHz at slow_hot, the full-gain NF rose by 0.007 dB or less, the
+low-gain NF at slow_hot went from 5.10 to 5.12 dB, and gain and step moved
+by 0.04 dB or less.
+
 The step costs about 0.4 in F - 1 at slow_hot, because halving gm_o doubles
 the M5 and M6 terms and multiplies the Rout term by 1/(1 - x)^2, about 4.7.
 Rout was raised from 40 to 60 ohm (two units a side instead of three) to lower
@@ -629,9 +703,9 @@ misses its 5.0 dB target at slow_hot (1 GHz) and at fast_hot (40 MHz, where
 M5's flicker noise is doubled). ``doc/failures.rst`` records the attempts.
 
 These figures are from the ac, ac_low and noise benches on the whole LNA
-extracted, at the five corners. The low-gain NF is from a copy of the noise
-deck with the vgain source at vdd, run outside the project with the same
-extraction.
+extracted, at the five corners, before the switch drivers were added. The
+low-gain NF is from a copy of the noise deck with the vgain source at vdd,
+run outside the project with the same extraction.
 
 .. list-table::
    :header-rows: 1
@@ -688,8 +762,9 @@ extraction.
 The supply current falls from 19.4 to 16.8 mA at tt in low gain, 35.0 mW
 against 30.3 mW (op runs of the schematic). With en low the supply current
 is the same whichever level gain_low has (1.9 uA at fast_hot, op runs of the
-schematic), because the inverter is the only new path from vdd and it is
-static.
+schematic), because the switch drivers are the only new path from vdd and
+they are static. With the drivers it is 2.3 uA with gain_low high at
+fast_hot (off_low bench, whole LNA extracted).
 
 Crossings
 ---------
@@ -949,13 +1024,24 @@ track, so no wire but that track lies between the two. These rows carry three
 nets in some bands, so a third m3 track runs between the usual two. The
 M5 and M6 fingers are narrower than before (7.7 and 15.4 um against 9 and
 18 um), and the two rows keep their earlier heights, so that nothing above
-them moved. The inverter lies in the N half's strip between the Rout centre
-decoupling and RL1's vdd track, the free mirror image of the shunt's strip.
+them moved. The switch drivers lie in the N half's strip between the Rout
+centre decoupling and RL1's vdd track, the free mirror image of the shunt's
+strip. From the inside there are a PMOS row (XINVP, XDRVP), the gain_low_a
+channel, an NMOS row (XINVN, XDRVN) and the small inverter. Both rows list
+the inverter first, so each track height carries one net across the strip
+and every track can run to its channel over the other units. The small
+inverter's fingers are narrower than the rows', so the row generator would
+put its tracks at other heights. Its two devices are drawn apart, with
+drain and source on m1 stubs to the sides and their tracks at the rows'
+heights.
 gain_low runs on met4 at x = 48.5 um from the core's lower edge, where it is
-labelled, up past the M6 row to the inverter. gain_low_b rises beside it,
-turns under the MIM row and goes up between CX and C2 to the M5 row. The top
-cell carries gain_low on down into the gap above the bias block, where its pin
-is.
+labelled, up to the drivers. gain_low_p comes down at x = 51.5 um to the
+M6 row's switch gates. gain_low_b rises at x = 54 um, turns under the MIM
+row and goes up between CX and C2 to the M5 row. XCKP and XCKN lie beside
+the M5 row above CX, mirrored about the axis, with their tops level with
+C5's so that their top plate bars join C5's, and their bottom plates rise on
+met3 to the M5 row's lower gain_low_b track. The top cell carries gain_low on
+down into the gap above the bias block, where its pin is.
 
 lna_bias is drawn by ``layout/lna_bias.tcl`` in the same way. The constant-gm
 pair is one row (B B A B B, the K = 4 units around the unit device) with a

@@ -449,3 +449,62 @@ were RL2 and RL1 above it. The strip between the Rout centre decoupling and
 RL1's vdd track then no longer held the shunt's rows, and the layout script
 stopped at "the shunt's XMC row reaches RL1's vdd track". The M6 and M5 rows
 now keep the heights of their earlier fingers, so nothing above them moves.
+
+Gain change: output common mode jumps by 210 mV
+-----------------------------------------------
+
+With the gain step as first drawn, the output common mode of the gain_change
+bench moved by 210 mV after gain_low fell and by 115 to 120 mV after it rose,
+against 50 mV (210.2 mV on the schematic and 210.9 mV on the whole LNA
+extracted, tt). There were two causes. The switches were driven weakly (the
+PMOS switches straight from the pin through the SoC's 1 kohm, the NMOS
+switches from a 4 um inverter), so the two switched segments turned off or
+on nanoseconds apart, and their current difference charged the Rout centre
+decoupling. And when XS5 switches, s5p and s5n move by up to 0.62 V and kick
+the M5 gates by 8 to 11 mV through the segment's gate-source capacitance,
+which RB5 lets recover only over about a microsecond.
+
+The switches now have strong drivers, and a MIM from gain_low_b to each M5
+gate puts the kicked charge back (``doc/design.rst``, Gain step). The runs on
+the way, each the worst of the two directions of the gain_change bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Netlist
+     - Excursion (mV)
+   * - 4 um inverter, PMOS switches from the pin
+     - schematic and extracted, tt
+     - 210.2 and 210.9
+   * - strong drivers with a 2 and 1 um small inverter, no MIM
+     - schematic, tt
+     - 72.7
+   * - the same with MIMs of 1.6, 1.8, 2.0, 2.2, 2.4, 2.6, 3.0 and 3.4 um
+     - schematic, tt
+     - 44.5, 37.7, 30.2, 30.1, 32.3, 34.7, 40.0, 53.7
+   * - the same with 2.2 um MIMs
+     - schematic, five corners
+     - 26.2 (fast_cold) to 43.9 (fast_hot)
+   * - the same with 2.2 um MIMs
+     - extracted, tt and slow_hot
+     - 46.7 and 50.9
+   * - the same with 2.0 um MIMs
+     - extracted, five corners
+     - 43.5 (fast_cold) to 54.7 (fast_hot), 53.9 at slow_cold
+   * - small inverter 8 and 4 um, 2.0 um MIMs (kept)
+     - extracted, five corners
+     - 31.4 (fast_hot) to 47.4 (slow_cold)
+
+The extraction adds 11.2 fF from gain_low_b to g5p and 6.1 fF to g5n
+through the M5 row's tracks, so the drawn MIMs overcompensated, and the
+kit's generator draws no MIM under 2 um (1.6 and 1.8 um came out as 2 um
+after extraction, and the layout script now stops on such a size). Schematic
+copies with that coupling added as capacitors and 2 um MIMs then showed a
+spike in the first nanoseconds at the change, where the PMOS switches lagged
+behind the NMOS switches by the small inverter's delay. At tt, fast_hot and
+slow_cold they gave 37.9, 46.5 and 47.4 mV with the small inverter at 2 and
+1 um, 28.2, 34.7 and 43.5 mV at 4 and 2 um, 26.5, 25.4 and 42.0 mV at 8 and
+4 um, and 24.0, 29.5 and 40.5 mV with the 2 and 1 um small inverter but the
+NMOS switches' inverter halved. The 8 and 4 um small inverter was kept,
+because it met fast_hot best and leaves both strong inverters at full size.
