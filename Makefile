@@ -44,14 +44,15 @@ signoff: setup layout
 	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || status=1; \
 	done; exit $$status
 
-# doc/gain_nf_corners.png, doc/s11_corners.png, doc/supply_corners.png, doc/model_balance.png and doc/model_boost.png,
+# doc/gain_nf_corners.png, doc/s11_corners.png, doc/supply_corners.png, doc/gain_step_corners.png,
+# doc/model_balance.png and doc/model_boost.png,
 # committed with this generator. A missed row also ends signoff sim with 1, so the plot scripts
 # judge each run by its own files.
 PLOT_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
 plots: setup layout
 	mkdir -p build/plots
 	for corner in $(PLOT_CORNERS); do \
-	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml ac noise sparam supply --corner $$corner \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml ac noise sparam supply ac_low noise_low --corner $$corner \
 	    --samples 0 -j 2 --out build/plots/$$corner 2>&1 | tee build/plots/$$corner.log; \
 	done
 	$(PYTHON) scripts/plot_curves.py --runs build/plots

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Plot gain, NF, differential S11 and the supply conductance from the runs of `make plots` into doc/."""
+"""Plot gain, NF, differential S11 and the supply conductance, and gain and NF in both gain modes,
+from the runs of `make plots` into doc/."""
 import argparse
 import sys
 from pathlib import Path
@@ -12,11 +13,14 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pigwide import measure  # noqa: E402
+from pigwide.post import gain_step_runs  # noqa: E402
 from pigwide.rawfile import RawFileError, read_plot  # noqa: E402
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
-RAW_NAMES = {"ac": "ac.raw", "noise": "noise.raw", "sparam": "sp.raw", "supply": "supply.raw"}
+RAW_NAMES = {"ac": "ac.raw", "noise": "noise.raw", "sparam": "sp.raw", "supply": "supply.raw",
+             "ac_low": "ac_low.raw", "noise_low": "noise_low.raw"}
 NF_LIMIT_DB = 4.5
+NF_LOW_TARGET_DB = 5.0
 S11_LIMIT_DB = -8
 
 
@@ -38,6 +42,24 @@ def noise_curve(path):
     noise_figure = measure.noise_figure_db(plot.power_density("inoise_spectrum"))
     band = (freq >= 10e6) & (freq <= 2e9)
     return freq[band], noise_figure[band]
+
+
+def pin_gain(plot):
+    freq = plot.scale()
+    gain = measure.db20((plot.vector("outp") - plot.vector("outn")) / (plot.vector("inp") - plot.vector("inn")))
+    band = (freq >= 1e6) & (freq <= 10e9)
+    return freq[band], gain[band]
+
+
+def step_curves(path):
+    """Gain in full and in low gain, from the ac_low bench."""
+    full, low = gain_step_runs(path)
+    return pin_gain(full), pin_gain(low)
+
+
+def step_noise_curves(path):
+    """NF in full and in low gain, from the noise_low bench's two runs."""
+    return noise_curve(path.with_name("noise_full.raw")), noise_curve(path)
 
 
 def s11_curve(path):
@@ -95,6 +117,27 @@ def plot_gain_nf(curves, netlist, out):
     save(figure, out)
 
 
+def plot_gain_step(curves, netlist, out):
+    figure, (gain_axis, noise_axis) = plt.subplots(2, 1, figsize=(6.5, 6), sharex=True)
+    for corner, (gains, noise_figures) in curves.items():
+        line = None
+        for (freq, values), (noise_freq, noise_values), style in zip(gains, noise_figures, ("-", "--")):
+            color = line.get_color() if line else None
+            line = gain_axis.semilogx(freq, values, style, color=color, label=corner if style == "-" else None)[0]
+            noise_axis.semilogx(noise_freq, noise_values, style, color=line.get_color())
+    gain_axis.set_ylim(0, 25)
+    band_axis(gain_axis, "differential gain (dB)")
+    gain_axis.legend(fontsize=8, ncol=3, loc="lower center", title="solid full gain, dashed gain_low high",
+                     title_fontsize=8)
+    noise_axis.axhline(NF_LIMIT_DB, color="red", linestyle="--", linewidth=1)
+    noise_axis.axhline(NF_LOW_TARGET_DB, color="red", linestyle=":", linewidth=1)
+    noise_axis.set_ylim(0, 8)
+    noise_axis.set_xlabel("frequency (Hz)")
+    band_axis(noise_axis, "NF (dB)")
+    figure.suptitle(f"Both gain modes at every corner, {netlist}\n(ac_low and noise_low benches)")
+    save(figure, out)
+
+
 def plot_s11(curves, netlist, out):
     figure, axis = plt.subplots(figsize=(6.5, 3.8))
     for corner, (freq, s11) in curves.items():
@@ -139,13 +182,14 @@ def main():
     corners = [corner for corner in arguments.corners.split(",") if corner]
 
     # every curve is read first, so that a missing run draws nothing
-    readers = {"ac": gain_curve, "noise": noise_curve, "sparam": s11_curve, "supply": supply_curve}
+    readers = {"ac": gain_curve, "noise": noise_curve, "sparam": s11_curve, "supply": supply_curve,
+               "ac_low": step_curves, "noise_low": step_noise_curves}
     curves, missing = {}, []
     for corner in corners:
         for bench, reader in readers.items():
             try:
                 curves[corner, bench] = reader(raw_path(arguments.runs, corner, bench))
-            except (RawFileError, measure.MeasurementError) as error:
+            except (RawFileError, measure.MeasurementError, OSError) as error:
                 missing.append(f"{bench} at {corner}: {error}")
     if missing:
         print("plot_curves: no plot drawn, as some runs can't be read:\n  " + "\n  ".join(missing), file=sys.stderr)
@@ -157,6 +201,8 @@ def main():
     plot_gain_nf(gain_noise, netlist, doc / "gain_nf_corners.png")
     plot_s11({corner: curves[corner, "sparam"] for corner in corners}, netlist, doc / "s11_corners.png")
     plot_supply({corner: curves[corner, "supply"] for corner in corners}, netlist, doc / "supply_corners.png")
+    steps = {corner: (curves[corner, "ac_low"], curves[corner, "noise_low"]) for corner in corners}
+    plot_gain_step(steps, netlist, doc / "gain_step_corners.png")
     return 0
 
 
