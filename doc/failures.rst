@@ -508,3 +508,15 @@ slow_cold they gave 37.9, 46.5 and 47.4 mV with the small inverter at 2 and
 4 um, and 24.0, 29.5 and 40.5 mV with the 2 and 1 um small inverter but the
 NMOS switches' inverter halved. The 8 and 4 um small inverter was kept,
 because it met fast_hot best and leaves both strong inverters at full size.
+
+RL1 fault that also opened the M5 loop
+--------------------------------------
+
+The planted fault that draws RL1 at the RL2 unit's length shortens RL1's row, so every row above
+it moves down by about 1 um. The top cell joined the Rout centre to vb5 at a fixed height, and its
+drop missed the moved vb5 track, so in the fault's copy the M5 gates had no bias. M5 was off and
+the gain fell to -18.7 dB (model bench, tt), which the balance row caught for the wrong reason,
+and the model bench's low-gain check then stopped the run. The core script now writes its ports'
+boxes to ``build/gds/lna_core_ports.tcl``, and the top cell starts the vb5 drop from there. With
+the fault planted the gain is 20.1 dB and the balance 0.70 (ac and model benches, tt, whole LNA
+extracted), and ``signoff/lna_top.toml`` still passes DRC and LVS.

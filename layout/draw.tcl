@@ -8,7 +8,12 @@ proc R {layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; paint $layer }
 # via1 to via3 through the kit's procedures, which add the metal enclosures
 proc V {n x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; sky130::via${n}_draw }
 proc mcon {x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; sky130::mcon_draw }
-proc label_at {name layer x0 y0 x1 y1} { setbox $x0 $y0 $x1 $y1; label $name c $layer; port make }
+# every port label's box is kept in port_boxes(NAME), so that a cell can hand its port positions on
+proc label_at {name layer x0 y0 x1 y1} {
+    global port_boxes
+    setbox $x0 $y0 $x1 $y1; label $name c $layer; port make
+    set port_boxes($name) [list $x0 $y0 $x1 $y1]
+}
 
 # one cell per set of parameters, placed with its origin (its centre) at x y, mirrored
 # left to right if args start with "mirror"

@@ -24,6 +24,7 @@ proc via3 {x y} { setbox [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [
 proc via4 {x y} { setbox [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]; sky130::via4_draw }
 
 # ---- cells --------------------------------------------------------------------------------
+source build/gds/lna_core_ports.tcl
 gds read build/gds/lna_core.gds
 gds read build/gds/lna_bias.gds
 load lna
@@ -83,14 +84,15 @@ R m5 -75.91 183.67 -73.91 193.0
 R m5 -75.91 191.0 -44.805 193.0
 via4 -45.805 192.0
 
-# cmout (m3 bar at y 111.745) to vb5 (m3 pad on the core's top edge)
+# cmout (m3 bar at y 111.745) to vb5 (m3 track on the core's top edge). The drop onto vb5 starts
+# from the core's own record of the track, since every size change below it moves it.
 via3 100.0 111.745
 via4 100.0 111.745
 R m5 99.0 110.7 101.0 339.0
 R m5 12.0 337.0 101.0 339.0
 via4 13.0 338.0
 via3 13.0 338.0
-R m3 12.75 333.9 13.25 338.3
+R m3 12.75 [lindex $core_port(vb5) 1] 13.25 338.3
 
 # ---- outputs, on m5 up to the top edge ----------------------------------------------------------
 foreach {net x} {outp -7.5 outn 7.5} {

@@ -1046,4 +1046,9 @@ foreach net {outp outn vdd vb_casc cmcs en} {
 select top cell
 file mkdir build/gds
 gds write build/gds/lna_core.gds
+
+# the ports' boxes for the top cell, whose joins must follow a size change in the core
+set handle [open build/gds/lna_core_ports.tcl w]
+foreach name [lsort [array names port_boxes]] { puts $handle [list set core_port($name) $port_boxes($name)] }
+close $handle
 quit -noprompt
