@@ -27,9 +27,10 @@ set num_threads=1
 set filetype=binary
 save v(inp) v(inn) v(outp) v(outn) v(vdd_lna) i(vsupply)
 
-* 100 ps is 20 points a period of the tone. The gain is read over 20 ns before the change
-* and 1 us after it.
-tran 100p 1120n 0 100p
+* The gain is read over 20 ns before the change and 1 us after it. 200 ps is 10 points a
+* period of the tone, and ngspice steps finer at the edge by itself. Against 100 ps every
+* figure moved by 0.4 mV or 0.004 dB or less (tt, slow_cold and fast_hot, whole LNA extracted).
+tran 200p 1120n 0 200p
 let vsupply = v(vdd_lna)
 let isupply = -i(vsupply)
 let change_time = 0 * time + change_ns * 1e-9
@@ -38,7 +39,7 @@ write gain_change_up.raw v(inp) v(inn) v(outp) v(outn) vsupply isupply change_ti
 
 alterparam start_low=1
 reset
-tran 100p 1120n 0 100p
+tran 200p 1120n 0 200p
 let vsupply = v(vdd_lna)
 let isupply = -i(vsupply)
 let change_time = 0 * time + change_ns * 1e-9
