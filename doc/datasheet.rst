@@ -60,8 +60,7 @@ Pins
    * - gain_low
      - input
      - 1.8 V CMOS level. High takes 6 dB off the gain, low (or tied to vss)
-       is full gain. It drives the PMOS switches' gates directly, about
-       1.6 pF.
+       is full gain. It drives two inverters inside the IP, about 60 fF.
    * - vdd
      - supply
      - 1.62 to 1.98 V.
@@ -109,9 +108,10 @@ the specification are the specification's, and the others are the design's own.
 .. include:: datasheet_rows.rst
 
 The bias holds every transconductance rather than every current, so the
-supply current follows the mobility. It is highest at fast_cold (44.1 mW) and
-lowest at slow_cold (18.7 mW), from the startup bench's current once started. The specification sets the 36 mW limit at tt
-alone, and the supply feed should be sized for the fast corners.
+supply current follows the mobility. The supply power in full gain is highest
+at fast_cold (43.6 mW) and lowest at slow_cold (18.6 mW), from the function
+bench. The specification sets the 36 mW limit at tt alone, and the supply
+feed should be sized for the fast corners.
 
 Gain and NF at each corner are in the first figure below, and the differential
 S11 in the second, from the ac, noise and sparam benches on the extracted LNA.
@@ -124,15 +124,15 @@ Supply
 ------
 
 The real part of the supply pin's admittance is positive from 1 MHz to 5 GHz
-at every corner, +21.8 mS at least (fast_cold, near 20 MHz), and +19.1 mS at
-least in each of 30 mismatch samples at tt. From about 15 kHz to 300 kHz,
-where the M4 bias loop and the shunt hand the common mode over to each other,
-it is negative at every corner. It is lowest near 50 kHz: -25.4 mS at
-fast_cold, -21.6 mS at tt, -11.7 mS at slow_cold, -11.0 mS at slow_hot and
--2.1 mS at fast_hot (supply bench from 1 kHz, whole LNA extracted). Below
-10 kHz it is positive again, +3.2 mS or more.
+at every corner, +27.3 mS at least (fast_cold), and +26.5 mS at least in each
+of 30 mismatch samples at tt. From about 15 kHz to 300 kHz, where the M4 bias
+loop and the shunt hand the common mode over to each other, it is negative at
+four of the five corners. It is lowest near 50 kHz: -19.4 mS at fast_cold,
+-16.4 mS at tt, -7.9 mS at slow_cold and -7.2 mS at slow_hot, while fast_hot
+stays at +0.9 mS or more (supply bench from 1 kHz, whole LNA extracted). At
+10 kHz it is positive again at every corner.
 
-The inverse of -25.4 mS is 39 ohm, so a supply network must keep its
+The inverse of -19.4 mS is 52 ohm, so a supply network must keep its
 impedance well under that from 10 kHz to 300 kHz, and we ask for 30 ohm. An
 ordinary regulator output with its decoupling meets this. An LC filter does
 not when it resonates in that band with some Q: 10 uH with 1 uF resonates at
@@ -156,57 +156,69 @@ the input with 0.1 pC and reads the outputs over the last 100 ns of 600 ns.
      - Ringing, worst of five corners
    * - 1 nH, 0.2 ohm
      - kick
-     - 0.0068 mV (fast_hot)
+     - 0.0090 mV (slow_hot)
    * - 10 nH, 0.5 ohm
      - kick_feed
-     - 0.0068 mV (fast_hot)
+     - 0.0041 mV (fast_hot)
    * - 100 nH, 1 ohm
      - kick_feed100
-     - 0.0058 mV (fast_hot)
+     - 0.0047 mV (fast_hot)
 
 Gain step
 ---------
 
 gain_low high turns off a switched segment of each output device (8 of its
 14 fingers), which takes 6 dB off the gain and leaves the match, the noise
-cancellation and the output common mode as they are. The figures below are
-from the ac_low bench (both modes in one deck) and from the noise bench with
-gain_low high, on the whole LNA extracted. The rows on the step, its flatness,
-f_high, f_low and peaking in low gain are the design's own. The low-gain NF
-has no row yet, and misses its 5.0 dB target at the hot corners.
+cancellation and the output common mode as they are. The rows of the
+performance table that name low gain, the step or the gain change are the
+design's own, and every full-gain row keeps its limit. Each low-gain bench
+runs both modes, and the figures below are from the same run of
+``make signoff`` on the whole LNA extracted.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Worst of five corners
-     - tt
-   * - Step at 500 MHz (5.5 to 6.5 dB)
-     - 5.82 dB (fast_cold), 6.32 dB (slow_cold)
-     - 6.10 dB
-   * - Step flatness, 40 MHz to 1 GHz (0.5 dB at most)
-     - 0.19 dB (slow_cold)
-     - 0.15 dB
-   * - Low-gain gain at 500 MHz
-     - 12.2 dB (fast_hot)
-     - 14.9 dB
-   * - Low-gain f_high (1.2 GHz at least)
-     - 1.34 GHz (slow_hot)
-     - 1.59 GHz
-   * - Low-gain f_low (20 MHz at most)
-     - 1.06 MHz (fast_cold)
-     - 0.77 MHz
-   * - Low-gain peaking (1 dB at most)
-     - 0.72 dB (slow_hot)
-     - 0.51 dB
-   * - Low-gain NF, 40 MHz to 1 GHz (target 5.0 dB)
-     - 5.21 dB (fast_hot, 40 MHz), 5.10 dB (slow_hot, 1 GHz)
-     - 4.15 dB
+   * - Corner
+     - Step at 500 MHz (dB)
+     - Low-gain NF, 40 MHz to 1 GHz (dB)
+     - Power, full and low gain (mW)
+     - Common-mode excursion after a change (mV)
+   * - tt
+     - 6.10
+     - 4.16
+     - 34.9, 30.2
+     - 32
+   * - slow_hot
+     - 6.28
+     - 5.12
+     - 27.2, 24.2
+     - 32
+   * - slow_cold
+     - 6.32
+     - 3.70
+     - 18.6, 16.5
+     - 47
+   * - fast_cold
+     - 5.82
+     - 3.74
+     - 43.6, 36.4
+     - 34
+   * - fast_hot
+     - 5.95
+     - 5.22
+     - 42.9, 37.4
+     - 31
 
-The supply current in low gain is 16.8 mA at tt against 19.4 mA in full gain
-(op runs of the schematic). The tables above this section are from the run
-before the gain step, whose full-gain figures moved with it (``README.md``
-lists them), until ``make signoff`` and ``make datasheet`` are run again.
+The low-gain NF misses its 5.0 dB target at slow_hot (at 1 GHz) and at
+fast_hot (at 40 MHz), where halving the output stage's transconductance
+raises its noise terms most. IIP3 in low gain is -8.2 dBm at tt against
+-7.9 dBm in full gain. One microsecond after gain_low changes, either way,
+the gain is within 0.03 dB of its settled value at every corner, and the
+outputs' common mode, averaged over a period of the tone, has moved by 47 mV
+at most. With en low the supply current is leakage only whatever gain_low is
+(2.3 uA at fast_hot with gain_low high, off_low bench).
+
+.. image:: gain_step_corners.png
 
 Linearity over frequency and level
 ----------------------------------
@@ -215,8 +227,9 @@ IIP3 is held to the specification only at tt for tones at 450 and 460 MHz.
 The sweeps below cover every corner and the band. They take too long for CI
 and are made by ``make sweeps``, which writes the table. They were made before
 the shunt, which lowered the output stage's current by about 20%. The sign-off
-run's IIP3 at tt is now -8.1 dBm against -6.6 dBm in the sweeps, so the figures
-below read about 1.5 dB high until ``make sweeps`` is run again.
+run's IIP3 at tt is now -7.9 dBm against -6.6 dBm in the sweeps, so the figures
+below read about 1.3 dB high until ``make sweeps`` is run again. The gain step
+moved the output stage too (Rout from 40 to 60 ohm).
 
 IIP3 is lowest at slow_cold, where it falls under the -12 dBm of the
 specification's tt row (-13.2 dBm at 100 MHz, -11.9 dBm at 450 MHz). There
@@ -232,8 +245,9 @@ Model
 ``pigwide/model.py`` gives the gain, noise factor and cancellation residual
 from the design's equations (``doc/design.rst``, Model). Its parameters come
 from operating-point, AC and noise runs of the extracted netlist at each
-corner, made by the model bench. At 500 MHz its NF is within 0.11 dB of
-``.noise`` at every corner (model_nf in the table above). Against the noise
+corner, made by the model bench. At 500 MHz its NF is within 0.13 dB of
+``.noise`` at every corner in full gain and within 0.11 dB in low gain
+(model_nf and model_nf_low in the table above). Against the noise
 bench's curves (compared before the shunt was added) it is within 0.17 dB
 from 40 to 500 MHz at every corner, and
 reads 0.04 to 0.39 dB high at 1 GHz (worst at slow_hot), because it takes the
@@ -274,10 +288,8 @@ Open items
 
 These figures are open and listed in ``signoff/pending``:
 
-- The supply conductance is negative from about 15 kHz to 300 kHz (-25.4 mS
-  at 54 kHz, fast_cold), outside the 1 MHz to 5 GHz of its row.
+- The supply conductance is negative from about 15 kHz to 300 kHz (-19.4 mS
+  near 50 kHz, fast_cold), outside the 1 MHz to 5 GHz of its row.
 - NF at tt misses the 3.0 dB stretch row, and the common-mode conversion
   misses the -30 dB stretch row.
 - The low-gain NF misses its 5.0 dB target at slow_hot and fast_hot.
-- The transient benches and the mismatch samples have not been run since
-  the gain step.
