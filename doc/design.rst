@@ -702,10 +702,8 @@ from 1.35 to 1.28 GHz (all on the whole LNA extracted). The low-gain NF still
 misses its 5.0 dB target at slow_hot (1 GHz) and at fast_hot (40 MHz, where
 M5's flicker noise is doubled). ``doc/failures.rst`` records the attempts.
 
-These figures are from the ac, ac_low and noise benches on the whole LNA
-extracted, at the five corners, before the switch drivers were added. The
-low-gain NF is from a copy of the noise deck with the vgain source at vdd,
-run outside the project with the same extraction.
+These figures are from one run of ``make signoff`` on commit 33ef9df, with
+the drivers, on the whole LNA extracted (ac, ac_low and noise_low benches).
 
 .. list-table::
    :header-rows: 1
@@ -719,45 +717,62 @@ run outside the project with the same extraction.
      - Peaking low (dB)
      - NF full / low (dB)
    * - tt
-     - 21.02 / 14.93
+     - 20.99 / 14.90
      - 6.10
-     - 0.15
-     - 1.51 / 1.59
-     - 0.77
-     - 0.51
-     - 3.48 / 4.15
+     - 0.14
+     - 1.50 / 1.58
+     - 0.76
+     - 0.52
+     - 3.49 / 4.16
    * - slow_hot
-     - 20.30 / 14.02
+     - 20.27 / 13.98
      - 6.28
      - 0.18
-     - 1.28 / 1.34
-     - 0.57
-     - 0.72
-     - 4.29 / 5.10
+     - 1.27 / 1.33
+     - 0.56
+     - 0.73
+     - 4.30 / 5.12
    * - slow_cold
-     - 20.53 / 14.21
+     - 20.49 / 14.17
      - 6.32
      - 0.19
-     - 1.31 / 1.38
-     - 0.61
-     - 0.66
-     - 3.02 / 3.69
+     - 1.30 / 1.37
+     - 0.60
+     - 0.67
+     - 3.02 / 3.70
    * - fast_cold
-     - 20.92 / 15.09
+     - 20.89 / 15.07
      - 5.82
      - 0.10
-     - 1.91 / 2.00
+     - 1.90 / 1.99
      - 1.06
      - 0.34
-     - 2.89 / 3.73
+     - 2.90 / 3.74
    * - fast_hot
-     - 18.11 / 12.16
-     - 5.95
-     - 0.10
-     - 1.86 / 1.94
-     - 0.95
-     - 0.33
-     - 4.12 / 5.21
+     - 18.09 / 12.13
+     - 5.96
+     - 0.09
+     - 1.85 / 1.93
+     - 0.94
+     - 0.34
+     - 4.13 / 5.22
+
+IIP3 in low gain is -8.2 dBm at tt against -7.9 dBm in full gain (iip3_low
+and iip3 benches), since the gates of M5 and M6 keep their swing while the
+outputs swing half as much. The supply power falls by 3 to 7 mW in low gain,
+from 34.9 to 30.2 mW at tt (gain_change bench, which reads it in both
+modes). With en low the current is leakage only whatever gain_low is, 2.3 uA
+at fast_hot with gain_low high (off_low bench). The step over the 30
+mismatch samples at tt stays between 6.06 and 6.15 dB.
+
+The model takes the low-gain parameters from a second set of runs with
+gain_low high, in which the switched segments are left out once the model
+bench has checked that their switches have cut them (under 1% of the
+stage's current). Its low-gain NF at 500 MHz is within 0.10 dB of
+``.noise`` at every corner, and its step within 0.002 dB of the simulated
+one (model bench). At tt the low-gain terms of M5 and M6 (0.22 and 0.10 of
+F - 1) are twice their full-gain values, and that of Rout (0.18) is 4.7
+times, as 1/(1 - x)^2 above expects.
 
 The supply current falls from 19.4 to 16.8 mA at tt in low gain, 35.0 mW
 against 30.3 mW (op runs of the schematic). With en low the supply current
@@ -765,6 +780,62 @@ is the same whichever level gain_low has (1.9 uA at fast_hot, op runs of the
 schematic), because the switch drivers are the only new path from vdd and
 they are static. With the drivers it is 2.3 uA with gain_low high at
 fast_hot (off_low bench, whole LNA extracted).
+
+Transient benches
+-----------------
+
+On the extracted LNA a transient costs about 5 ms of CPU a time point, so
+each transient bench's step is set by the fastest signal that it carries and
+its length by the slowest settling that its figure needs. The ringing rows
+keep their 600 ns runs and 100 ns windows. Each change was checked against
+the deck it replaced at tt on the whole LNA extracted, before the gain step
+(startup also at fast_cold). The CPU times were read with ``time`` on one
+``signoff sim`` run each, with other runs beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - Now
+     - Figure, before and now
+     - CPU time, before and now
+   * - iip3
+     - 10 ps, 400 ns settling, two 10 MHz beats, two levels
+     - 50 ps, 200 ns settling, one beat, two levels
+     - IIP3 -8.12 and -8.16 dBm, IM3 slope 3.00 and 3.02
+     - 583 and 114 s
+   * - startup
+     - 5 ns
+     - 50 ns, with ngspice's own finer steps at the ramps
+     - settling 34.70 and 34.69 us, off current 0.091 and 0.090 uA
+       (tt); 28.70 and 28.70 us, 0.071 and 0.068 uA (fast_cold)
+     - 347 and 52 s
+   * - kick (1 nH feed)
+     - 20 ps
+     - 50 ps, 10 points a period at 2 GHz
+     - 0.00112 and 0.00118 mV
+     - 164 and 92 s (wall)
+   * - kick_feed (10 nH)
+     - 20 ps
+     - 100 ps, 80 points a period at the feed's resonance
+     - 0.00118 and 0.00119 mV
+     - 157 and 74 s
+   * - kick_feed100 (100 nH)
+     - 20 ps
+     - 100 ps
+     - 0.00291 and 0.00280 mV
+     - 161 and 75 s
+   * - function
+     - 10 ps, 100 ns
+     - 25 ps, 60 ns
+     - gain 18.408 and 18.407 dB, power 35.19 and 35.19 mW
+     - 73 and 38 s
+
+Each IIP3 run still holds two levels, so the IM3 slope is checked in every
+run. The new gain_change bench is stepped at 200 ps, 10 points a period of its
+500 MHz tone, whose figures agree with a 100 ps run within 0.4 mV and
+0.004 dB at tt, slow_cold and fast_hot.
 
 Crossings
 ---------

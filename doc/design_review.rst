@@ -253,8 +253,8 @@ Review of the gain step
 The first plan for the gain step (a shunt across the outputs with a
 transmission gate at its midpoint) was reviewed by reading and hand
 calculation before it was designed, and R3 of the review of revision 4
-reworked its noise budget. Figures are from ``signoff sim`` runs of
-``signoff/lna.toml`` at the five corners on the whole LNA extracted.
+reworked its noise budget. Figures are from one run of ``make signoff`` on
+commit 33ef9df, at the five corners on the whole LNA extracted.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +281,7 @@ reworked its noise budget. Figures are from ``signoff sim`` runs of
      - As G1, with nothing added on outp, outn, cgp or csn.
      - ac bench at slow_hot (f_high), ac_low bench's step flatness at every
        corner (own row step_flatness, 0.5 dB at most)
-     - Met. f_high 1.28 GHz at slow_hot, flatness 0.19 dB at worst
+     - Met. f_high 1.27 GHz at slow_hot, flatness 0.19 dB at worst
        (slow_cold).
    * - G3
      - Equal segments give about 5.4 dB, because the remaining segments'
@@ -296,7 +296,7 @@ reworked its noise budget. Figures are from ``signoff sim`` runs of
      - serious
      - Rout raised from 40 to 60 ohm at no extra current. A wider M5 was
        tried and not kept (``doc/failures.rst``).
-     - noise bench with gain_low high, at every corner (run outside CI, no
-       row yet)
-     - Open. 5.10 dB at slow_hot (1 GHz) and 5.21 dB at fast_hot (40 MHz),
-       listed in ``signoff/pending``.
+     - noise_low bench at every corner (own row nf_low, 5.0 dB at most),
+       and the model's low-gain NF (own row model_nf_low)
+     - Open. 5.12 dB at slow_hot (1 GHz) and 5.22 dB at fast_hot (40 MHz),
+       listed in ``signoff/pending`` after three attempts.

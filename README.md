@@ -23,88 +23,103 @@ cancels the common-gate noise when RL1 = A Rs.
 
 The whole LNA is drawn: the core (lna_cg, lna_cs and lna_out) as one cell,
 lna_core, the bias block as lna_bias, and the top cell lna from both. The IP
-holds no logic (en is a static CMOS pin), so it has no logic testbench, flow or
+holds no logic (en and gain_low are static CMOS pins), so it has no logic testbench, flow or
 logic fault. The datasheet for integration is `doc/datasheet.rst`. The design
 is described in `doc/design.rst`, the review findings and their status in
 `doc/design_review.rst`, and the failures met on the way in
 `doc/failures.rst`.
 
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| inp, inn | input | common-gate sources, 37.5 ohm each; the balun's centre tap returns about 0.4 mA from each to vss |
+| outp, outn | output | to the mixer, about 0.86 V DC at tt, AC-coupled into 0.5 pF and 2 kohm a side |
+| en | input | 1.8 V CMOS, high turns the LNA on, low leaves leakage only |
+| gain_low | input | 1.8 V CMOS, high takes 6 dB off the gain, low (or tied to vss) is full gain |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | |
+
 ## Results
 
-The figures below are from `signoff sim signoff/lna.toml` runs of the ac,
-ac_low, noise, sparam, loops, supply and model benches at the five corners
-tt, slow_hot, slow_cold, fast_cold and fast_hot, and from `signoff run` on
-`signoff/lna_core.toml`, `signoff/lna_top.toml` and `signoff/lna_bias.toml`,
-all with the gain step and on the LNA drawn and extracted (capacitance
-only). Rows marked "before the gain step" are from the last whole run of
-`make signoff` on the design without it. Their benches (the transients and the
-mismatch samples) were not rerun, and `signoff/pending` lists them. Rows of
-the specification at tt alone say so. The model row compares the Python model
-with `.noise` on the same extracted netlist.
+Every figure below is from one run of `make signoff` (`signoff run` on each
+configuration in `signoff/`) on commit 33ef9df, over the five corners tt,
+slow_hot, slow_cold, fast_cold and fast_hot, on the whole LNA drawn and
+extracted (capacitance only). Rows of the specification at tt alone say so,
+and rows over mismatch are the 30 fixed-seed samples at tt. The model rows
+compare the Python model with `.noise` on the same extracted netlist.
 
-| row | limit | worst | corner |
+| row | limit | full gain, worst | low gain, worst |
 |---|---|---|---|
-| differential gain at 500 MHz | 8 dB min | 18.1 dB | fast_hot |
-| upper -3 dB frequency | 1.2 GHz min | 1.28 GHz | slow_hot |
-| lower -3 dB frequency | 20 MHz max | 1.02 MHz | fast_cold |
-| gain peaking, 10 MHz to 10 GHz | 1 dB max | 0.86 dB | slow_hot |
-| NF, 40 MHz to 1 GHz | 4.5 dB max | 4.29 dB | slow_hot |
-| differential S11, 40 MHz to 1 GHz | -8 dB max | -9.64 dB | slow_hot |
-| Rollett K, 10 MHz to 10 GHz | 1 min | 82.7 | slow_cold |
-| IIP3, 450 and 460 MHz tones (before the gain step) | -12 dBm min | -8.1 dBm | tt only |
-| supply power (before the gain step) | 36 mW max | 35.2 mW | tt only |
-| 500 MHz gain in transient (before the gain step) | 8 dB min | 15.6 dB | fast_hot |
-| start-up settling (before the gain step) | 50 us max | 43.1 us | slow_cold |
-| supply current once started (before the gain step) | 5 mA min | 11.6 mA | slow_cold |
-| ringing after kicks, 1 nH feed (before the gain step) | 2 mV max | 0.0068 mV | fast_hot |
-| model against simulated NF at 500 MHz | 0.5 dB max | 0.12 dB | slow_hot |
-| gain step at 500 MHz (own row) | 5.5 to 6.5 dB | 5.82 and 6.32 dB, 6.10 dB at tt | fast_cold, slow_cold |
-| gain step flatness, 40 MHz to 1 GHz (own row) | 0.5 dB max | 0.19 dB | slow_cold |
-| upper -3 dB frequency in low gain (own row) | 1.2 GHz min | 1.34 GHz | slow_hot |
-| lower -3 dB frequency in low gain (own row) | 20 MHz max | 1.06 MHz | fast_cold |
-| gain peaking in low gain (own row) | 1 dB max | 0.72 dB | slow_hot |
-| ringing after kicks, 10 nH feed (own row, before the gain step) | 2 mV max | 0.0068 mV | fast_hot |
-| ringing after kicks, 100 nH and 1 ohm feed (own row, before the gain step) | 2 mV max | 0.0058 mV | fast_hot |
-| lowest supply conductance, 1 MHz to 5 GHz (own row) | 0 S min | +26.9 mS | fast_cold |
-| the same over 30 mismatch samples (own row, before the gain step) | 0 S min | +19.1 mS | tt |
-| M4 and M5 bias loop phase margin (own rows) | 45 deg min | 63 deg | slow_cold |
-| shunt loop phase margin (own row) | 45 deg min | 57 deg | slow_cold |
-| supply current with en low (own row, before the gain step) | 10 uA max | 2.3 uA | fast_hot |
-| largest device voltage in start-up (own row, before the gain step) | 2.0 V max | 1.98 V | fast_cold |
-| RL1 against A Rs, from the model (own row) | 0.8 to 1.25 | 0.85 | fast_cold |
-| gain, NF, S11 and K over 30 mismatch samples (own rows, before the gain step) | as above | 17.8 dB, 3.59 dB, -9.72 dB, 120 | tt |
-| NF at tt (stretch) | 3.0 dB max | 3.48 dB, missed | tt |
-| common-mode conversion, 30 samples (stretch, before the gain step) | -30 dB max | -15.5 dB, missed | tt |
-| core gain, drawn core alone (`lna_core`) | 8 dB min | 18.1 dB | fast_hot |
-| bias settling, drawn bias block alone (`lna_bias`) | 50 us max | 40.8 us | slow_cold |
-| gain of the drawn top cell (`lna_top`) | 8 dB min | 18.1 dB | fast_hot |
+| differential gain at 500 MHz | 8 dB min | 18.1 dB (fast_hot) | 12.2 dB (fast_hot) |
+| upper -3 dB frequency | 1.2 GHz min | 1.27 GHz (slow_hot) | 1.33 GHz (slow_hot) |
+| lower -3 dB frequency | 20 MHz max | 1.01 MHz (fast_cold) | 1.06 MHz (fast_cold) |
+| gain peaking, 10 MHz to 10 GHz | 1 dB max | 0.87 dB (slow_hot) | 0.73 dB (slow_hot) |
+| NF, 40 MHz to 1 GHz | 4.5 dB max (low gain 5.0 dB, own row) | 4.30 dB (slow_hot) | 5.22 dB (fast_hot), missed |
+| NF at tt | 3.0 dB max (stretch) | 3.49 dB, missed | 4.16 dB |
+| differential S11, 40 MHz to 1 GHz | -8 dB max | -9.64 dB (slow_hot) | -9.65 dB (fast_hot) |
+| Rollett K, 10 MHz to 10 GHz | 1 min | 84 (slow_cold) | 127 (tt) |
+| IIP3, 450 and 460 MHz tones | -12 dBm min | -7.9 dBm (tt only) | -8.2 dBm (tt only) |
+| supply power | 36 mW max (tt only) | 34.9 mW | 30.2 mW |
+| model against simulated NF at 500 MHz | 0.5 dB max | 0.12 dB (slow_hot) | 0.10 dB (fast_cold) |
 
-The low-gain NF (noise bench with gain_low high) is 5.10 dB at slow_hot and
-5.21 dB at fast_hot against the design's 5.0 dB target, and is listed in
-`signoff/pending`. `doc/design.rst` (Gain step) has both modes at every
-corner.
+| row of the gain step (own rows) | limit | worst |
+|---|---|---|
+| step at 500 MHz | 5.5 to 6.5 dB | 5.82 dB (fast_cold), 6.32 dB (slow_cold), 6.10 dB at tt |
+| step over 30 mismatch samples | 5.5 to 6.5 dB | 6.06 to 6.15 dB |
+| step flatness, 40 MHz to 1 GHz | 0.5 dB max | 0.19 dB (slow_cold) |
+| gain 1 us after gain_low changes, against its settled value | 0.2 dB max | 0.03 dB (fast_cold) |
+| output common-mode excursion after a change | 50 mV max | 47 mV (slow_cold) |
+| supply current with en low and gain_low high | 10 uA max | 2.3 uA (fast_hot) |
 
-The whole LNA is 284,140 um2 (lna.area_um2), of which the core is
-184,200 um2 (lna_core.area_um2) and the bias block 44,000 um2. Each of the three cells passes DRC (Magic and KLayout) and
-LVS (netgen). Four planted faults are caught: M6's gates drawn on their own
-half (LVS in `lna_core`, and the transient gain of the whole LNA), RL1 at
-the RL2 unit's length (the model's balance row), and the shunt amplifier's gate
-filter capacitor joined on the wrong side of its resistor (the supply
-conductance row). Since the gain step only the first, in `lna_core`, was run.
+| other row | limit | worst |
+|---|---|---|
+| 500 MHz gain in transient | 8 dB min | 18.1 dB (fast_hot) |
+| start-up settling | 50 us max | 43.1 us (slow_cold) |
+| supply current once started | 5 mA min | 11.5 mA (slow_cold) |
+| ringing after kicks, 1 nH, 10 nH and 100 nH feeds (the last two own rows) | 2 mV max | 0.0090, 0.0041, 0.0047 mV |
+| lowest supply conductance, 1 MHz to 5 GHz (own row) | 0 S min | +27.3 mS (fast_cold) |
+| the same over 30 mismatch samples (own row) | 0 S min | +26.5 mS |
+| M4, M5 and shunt loop phase margins (own rows) | 45 deg min | 63, 95 and 57 deg (slow_cold, slow_hot, slow_cold) |
+| supply current with en low (own row) | 10 uA max | 2.7 uA (fast_hot) |
+| largest device voltage in start-up (own row) | 2.0 V max | 1.98 V (fast_cold) |
+| RL1 against A Rs, from the model (own row) | 0.8 to 1.25 | 0.85 (fast_cold) |
+| gain, NF, S11 and K over 30 mismatch samples (own rows) | as the rows above | 20.4 dB, 3.59 dB, -9.72 dB, 91 |
+| common-mode conversion, 30 samples (stretch) | -30 dB max | -10.5 dB, missed |
+| core gain, drawn core alone (`lna_core`) | 8 dB min | 18.1 dB (fast_hot) |
+| bias settling, drawn bias block alone (`lna_bias`) | 50 us max | 40.8 us (slow_cold) |
+| gain of the drawn top cell (`lna_top`) | 8 dB min | 18.1 dB (fast_hot) |
+
+The low-gain NF misses the design's 5.0 dB target at slow_hot (5.12 dB, at
+1 GHz) and fast_hot (5.22 dB, at 40 MHz), and its row is open in
+`signoff/pending` after three attempts. `doc/design.rst` (Gain step) has
+both modes at every corner.
+
+The whole LNA is 284,144 um2 (lna.area_um2), of which the core is
+184,205 um2 (lna_core.area_um2) and the bias block 44,036 um2. Each of the
+three cells passes DRC (Magic and KLayout) and LVS (netgen). Four planted
+slips, in five fault runs, are each caught: M6's gates drawn on their own half (LVS in `lna_core`, and
+the transient gain of the whole LNA), RL1 at the RL2 unit's length (the
+model's balance row), the shunt amplifier's gate filter capacitor joined on
+the wrong side of its resistor (the supply conductance row), and M6's
+switched segment drawn with the always-on segment's finger count (the step
+row).
 
 ![Layout of the whole LNA](doc/layout_lna.png)
 
-![Gain and NF at every corner](doc/gain_nf_corners.png)
+![Gain and NF in both gain modes at every corner](doc/gain_step_corners.png)
 
 The core holds an active shunt (`spice/lna_shunt.spice`) that holds the
 common-source pair's common mode at AC ground, so that the supply pin is a
 positive conductance from 1 MHz to 5 GHz at every corner. From about 15 kHz
-to 300 kHz it is still negative (-25.4 mS near 54 kHz, fast_cold), which
-`signoff/pending` lists. `doc/design.rst` (Supply port) explains the cause and the shunt.
+to 300 kHz it is still negative at four corners (-19.4 mS near 50 kHz,
+fast_cold), which `signoff/pending` lists. `doc/design.rst` (Supply port)
+explains the cause and the shunt.
 
-The curves are from the ac and noise benches on the extracted LNA, plotted by
-`make plots`, and the layout by `make layout-plot`. The datasheet has the rest
-of the plots, the model's figures and the linearity sweeps.
+The curves are from the ac, ac_low, noise and noise_low benches on the
+extracted LNA, plotted by `make plots`, and the layout by `make layout-plot`.
+The datasheet has the rest of the plots, the model's figures and the
+linearity sweeps.
 
 Rows still open, with their reasons, are listed in `signoff/pending`, which CI
 prints.
