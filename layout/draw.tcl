@@ -33,3 +33,17 @@ proc put {dev name x y args} {
     identify $name
     select clear
 }
+
+# tie ring: substrate ties (kind substrate) or an n-well with its ties, with m1 over its li
+proc tie_ring {kind rx0 ry0 rx1 ry1} {
+    setbox $rx0 $ry0 $rx1 $ry1
+    if {$kind eq "substrate"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    foreach {x0 y0 x1 y1} [list $rx0 $ry0 $rx0 $ry1  $rx1 $ry0 $rx1 $ry1  $rx0 $ry0 $rx1 $ry0  $rx0 $ry1 $rx1 $ry1] {
+        if {$x0 == $x1} {
+            mcon [expr {$x0 - 0.085}] [expr {$y0 + 0.4}] [expr {$x0 + 0.085}] [expr {$y1 - 0.4}]
+        } else {
+            mcon [expr {$x0 + 0.4}] [expr {$y0 - 0.085}] [expr {$x1 - 0.4}] [expr {$y0 + 0.085}]
+        }
+        R m1 [expr {$x0 - 0.25}] [expr {$y0 - 0.25}] [expr {$x1 + 0.25}] [expr {$y1 + 0.25}]
+    }
+}

@@ -253,17 +253,8 @@ proc mos_cluster {mode x0 units {gap 1.5}} {
         }
     }
 
-    # tie ring with m1 over its li, and its pin on the upper side
-    setbox $rx0 $ry0 $rx1 $ry1
-    if {$ring eq "vss"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
-    foreach {x0 y0 x1 y1} [list $rx0 $ry0 $rx0 $ry1  $rx1 $ry0 $rx1 $ry1  $rx0 $ry0 $rx1 $ry0  $rx0 $ry1 $rx1 $ry1] {
-        if {$x0 == $x1} {
-            mcon [expr {$x0 - 0.085}] [expr {$y0 + 0.4}] [expr {$x0 + 0.085}] [expr {$y1 - 0.4}]
-        } else {
-            mcon [expr {$x0 + 0.4}] [expr {$y0 - 0.085}] [expr {$x1 - 0.4}] [expr {$y0 + 0.085}]
-        }
-        R m1 [expr {$x0 - 0.25}] [expr {$y0 - 0.25}] [expr {$x1 + 0.25}] [expr {$y1 + 0.25}]
-    }
+    # tie ring, and its pin on the upper side
+    tie_ring [expr {$ring eq "vss" ? "substrate" : "well"}] $rx0 $ry0 $rx1 $ry1
     set px [slot [expr {($rx0 + $rx1) / 2}] [expr {$rx0 + 0.5}] [expr {$rx1 - 0.5}]]
     via1_at $px $ry1
     pin $ring $px $ry1

@@ -234,17 +234,7 @@ proc mos_row {model L wf units nets xc yb {tags c}} {
             }
         }
     }
-    # ring: substrate ties, or an n-well with its ties, with m1 over its li
-    setbox $rx0 $ry0 $rx1 $ry1
-    if {$model eq "nfet_01v8"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
-    foreach {x0 y0 x1 y1} [list $rx0 $ry0 $rx0 $ry1  $rx1 $ry0 $rx1 $ry1  $rx0 $ry0 $rx1 $ry0  $rx0 $ry1 $rx1 $ry1] {
-        if {$x0 == $x1} {
-            mcon [expr {$x0 - 0.085}] [expr {$y0 + 0.4}] [expr {$x0 + 0.085}] [expr {$y1 - 0.4}]
-        } else {
-            mcon [expr {$x0 + 0.4}] [expr {$y0 - 0.085}] [expr {$x1 - 0.4}] [expr {$y0 + 0.085}]
-        }
-        R m1 [expr {$x0 - 0.25}] [expr {$y0 - 0.25}] [expr {$x1 + 0.25}] [expr {$y1 + 0.25}]
-    }
+    tie_ring [expr {$model eq "nfet_01v8" ? "substrate" : "well"}] $rx0 $ry0 $rx1 $ry1
     if {![info exists railed] && $xc == 0} {
         # the ring reaches vss at the axis, through a stack on its lower side (a row off the
         # axis shares its ring with a railed neighbour)
@@ -904,16 +894,7 @@ proc small_mos {model L W xc yc ry0 ry1 drain gate ydrain ygate tags} {
     R m2 [expr {$xc - 0.3}] [expr {min($y0, $t0)}] [expr {$xc + 0.3}] [expr {max($y0 + 0.5, $t1)}]
     V 2 [expr {$xc - 0.2}] [expr {$t0 + 0.1}] [expr {$xc + 0.2}] [expr {$t1 - 0.1}]
     track $gate [expr {$xc - 0.4}] [expr {$xc + 0.4}] $t0 $t1 $tags
-    setbox $rx0 $ry0 $rx1 $ry1
-    if {$model eq "nfet_01v8"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
-    foreach {x0 y0 x1 y1} [list $rx0 $ry0 $rx0 $ry1  $rx1 $ry0 $rx1 $ry1  $rx0 $ry0 $rx1 $ry0  $rx0 $ry1 $rx1 $ry1] {
-        if {$x0 == $x1} {
-            mcon [expr {$x0 - 0.085}] [expr {$y0 + 0.4}] [expr {$x0 + 0.085}] [expr {$y1 - 0.4}]
-        } else {
-            mcon [expr {$x0 + 0.4}] [expr {$y0 - 0.085}] [expr {$x1 - 0.4}] [expr {$y0 + 0.085}]
-        }
-        R m1 [expr {$x0 - 0.25}] [expr {$y0 - 0.25}] [expr {$x1 + 0.25}] [expr {$y1 + 0.25}]
-    }
+    tie_ring [expr {$model eq "nfet_01v8" ? "substrate" : "well"}] $rx0 $ry0 $rx1 $ry1
     return [list $rx0 $ry0 $rx1 $ry1]
 }
 

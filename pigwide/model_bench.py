@@ -630,6 +630,18 @@ def simulate(core, header, netlist, folder, temp_k, mode):
     return parameters, nf_simulated, gain_simulated
 
 
+def report_noise(parameters, nf_simulated, prefix, label):
+    """The model's noise terms and NF in one gain mode, against .noise at mid band."""
+    nf_model = model.noise_figure_db(parameters, MID_BAND)
+    for name, term in model.noise_terms(parameters, MID_BAND).items():
+        print(f"{label} {name}: {term:.4f}")
+    print(f"{prefix}_error_db = {abs(nf_model - nf_simulated):.4f}")
+    print(f"{prefix}_model_db = {nf_model:.4f}")
+    print(f"{prefix}_simulated_db = {nf_simulated:.4f}")
+    print(f"{prefix}_model_40m_db = {model.noise_figure_db(parameters, 40e6):.4f}")
+    print(f"{prefix}_model_1g_db = {model.noise_figure_db(parameters, 1e9):.4f}")
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -647,34 +659,20 @@ def main():
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
-    nf_model = model.noise_figure_db(p, MID_BAND)
-    for name, term in model.noise_terms(p, MID_BAND).items():
-        print(f"term {name}: {term:.4f}")
-    print(f"nf_error_db = {abs(nf_model - nf_simulated):.4f}")
-    print(f"nf_model_db = {nf_model:.4f}")
-    print(f"nf_simulated_db = {nf_simulated:.4f}")
+    report_noise(p, nf_simulated, "nf", "term")
     print(f"gain_model_db = {20 * math.log10(abs(model.gain(p, MID_BAND))):.4f}")
     print(f"gain_simulated_db = {gain_simulated:.4f}")
     print(f"a_model = {abs(model.voltage_gain_a(p, MID_BAND)):.4f}")
     print(f"rin_model_ohm = {model.input_resistance(p):.4f}")
     print(f"m2_residual = {model.cancellation_residual(p, MID_BAND):.4f}")
     print(f"balance = {model.balance(p):.4f}")
-    print(f"nf_model_40m_db = {model.noise_figure_db(p, 40e6):.4f}")
-    print(f"nf_model_1g_db = {model.noise_figure_db(p, 1e9):.4f}")
     for ratio in (0.8, 1.25):
         print(f"m2_term_at_{ratio:g} = {model.noise_terms(model.with_rl1(p, ratio), MID_BAND)['M2']:.4f}")
 
     # gain_low high: the remaining segments' gm and output resistance, the same front end
-    nf_low_model = model.noise_figure_db(low, MID_BAND)
-    for name, term in model.noise_terms(low, MID_BAND).items():
-        print(f"low-gain term {name}: {term:.4f}")
-    print(f"nf_low_error_db = {abs(nf_low_model - nf_low_simulated):.4f}")
-    print(f"nf_low_model_db = {nf_low_model:.4f}")
-    print(f"nf_low_simulated_db = {nf_low_simulated:.4f}")
+    report_noise(low, nf_low_simulated, "nf_low", "low-gain term")
     print(f"step_model_db = {20 * math.log10(abs(model.gain(p, MID_BAND) / model.gain(low, MID_BAND))):.4f}")
     print(f"step_simulated_db = {gain_simulated - gain_low_simulated:.4f}")
-    print(f"nf_low_model_40m_db = {model.noise_figure_db(low, 40e6):.4f}")
-    print(f"nf_low_model_1g_db = {model.noise_figure_db(low, 1e9):.4f}")
     return 0
 
 

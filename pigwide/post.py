@@ -53,14 +53,20 @@ def constant(plot, name):
     return float(values[0])
 
 
-def level_runs(path, needed):
-    """Runs of a stepped-level bench, one plot each, as (available dBm, plot), lowest level first."""
+def labelled_runs(path, needed, label):
+    """Every plot of a raw file as (the constant value of its label vector, plot)."""
     runs = []
     for plot in read_plots(path):
-        missing = [name for name in needed if not plot.has(name)]
+        missing = [name for name in needed + [label] if not plot.has(name)]
         if missing:
             raise RawFileError(f"{Path(path).name}: plot '{plot.name}' has no {', '.join(missing)}")
-        runs.append((constant(plot, "source_dbm"), plot))
+        runs.append((constant(plot, label), plot))
+    return runs
+
+
+def level_runs(path, needed):
+    """Runs of a stepped-level bench, one plot each, as (available dBm, plot), lowest level first."""
+    runs = labelled_runs(path, needed, "source_dbm")
 
     levels = [level for level, _ in runs]
     if len(set(levels)) != len(levels):
@@ -121,13 +127,7 @@ def post_ac(folder, options, report):
 def gain_step_runs(path):
     """The full-gain and the low-gain run of a gain-step bench, told apart by the gain_low level
     that each run carries: the lower level is full gain."""
-    needed = ["frequency", "inp", "inn", "outp", "outn", "gain_low_v"]
-    runs = []
-    for plot in read_plots(path):
-        missing = [name for name in needed if not plot.has(name)]
-        if missing:
-            raise RawFileError(f"{Path(path).name}: plot '{plot.name}' has no {', '.join(missing)}")
-        runs.append((constant(plot, "gain_low_v"), plot))
+    runs = labelled_runs(path, ["frequency", "inp", "inn", "outp", "outn"], "gain_low_v")
     if len(runs) != 2:
         raise MeasurementError(f"{Path(path).name} must hold exactly two runs, full and low gain, and holds {len(runs)}")
     (full_level, full), (low_level, low) = sorted(runs, key=lambda run: run[0])

@@ -29,11 +29,7 @@ def raw_path(runs, corner, bench):
 
 
 def gain_curve(path):
-    plot = read_plot(path, ["frequency", "inp", "inn", "outp", "outn"])
-    freq = plot.scale()
-    gain = measure.db20((plot.vector("outp") - plot.vector("outn")) / (plot.vector("inp") - plot.vector("inn")))
-    band = (freq >= 1e6) & (freq <= 10e9)
-    return freq[band], gain[band]
+    return pin_gain(read_plot(path, ["frequency", "inp", "inn", "outp", "outn"]))
 
 
 def noise_curve(path):
@@ -106,14 +102,19 @@ def plot_gain_nf(curves, netlist, out):
     for corner, ((freq, gain), (noise_freq, noise_figure)) in curves.items():
         gain_axis.semilogx(freq, gain, label=corner)
         noise_axis.semilogx(noise_freq, noise_figure, label=corner)
+    finish_gain_nf(figure, gain_axis, noise_axis, f"Gain and NF at every corner, {netlist} (ac and noise benches)", out)
+
+
+def finish_gain_nf(figure, gain_axis, noise_axis, title, out, legend_title=None, nf_lines=((NF_LIMIT_DB, "--"),)):
     gain_axis.set_ylim(0, 25)
     band_axis(gain_axis, "differential gain (dB)")
-    gain_axis.legend(fontsize=8, ncol=3, loc="lower center")
-    noise_axis.axhline(NF_LIMIT_DB, color="red", linestyle="--", linewidth=1)
+    gain_axis.legend(fontsize=8, ncol=3, loc="lower center", title=legend_title, title_fontsize=8)
+    for level, style in nf_lines:
+        noise_axis.axhline(level, color="red", linestyle=style, linewidth=1)
     noise_axis.set_ylim(0, 8)
     noise_axis.set_xlabel("frequency (Hz)")
     band_axis(noise_axis, "NF (dB)")
-    figure.suptitle(f"Gain and NF at every corner, {netlist} (ac and noise benches)")
+    figure.suptitle(title)
     save(figure, out)
 
 
@@ -125,17 +126,9 @@ def plot_gain_step(curves, netlist, out):
             color = line.get_color() if line else None
             line = gain_axis.semilogx(freq, values, style, color=color, label=corner if style == "-" else None)[0]
             noise_axis.semilogx(noise_freq, noise_values, style, color=line.get_color())
-    gain_axis.set_ylim(0, 25)
-    band_axis(gain_axis, "differential gain (dB)")
-    gain_axis.legend(fontsize=8, ncol=3, loc="lower center", title="solid full gain, dashed gain_low high",
-                     title_fontsize=8)
-    noise_axis.axhline(NF_LIMIT_DB, color="red", linestyle="--", linewidth=1)
-    noise_axis.axhline(NF_LOW_TARGET_DB, color="red", linestyle=":", linewidth=1)
-    noise_axis.set_ylim(0, 8)
-    noise_axis.set_xlabel("frequency (Hz)")
-    band_axis(noise_axis, "NF (dB)")
-    figure.suptitle(f"Both gain modes at every corner, {netlist}\n(ac_low and noise_low benches)")
-    save(figure, out)
+    finish_gain_nf(figure, gain_axis, noise_axis,
+                   f"Both gain modes at every corner, {netlist}\n(ac_low and noise_low benches)", out,
+                   "solid full gain, dashed gain_low high", ((NF_LIMIT_DB, "--"), (NF_LOW_TARGET_DB, ":")))
 
 
 def plot_s11(curves, netlist, out):
