@@ -19,8 +19,9 @@ xloadn outn mixer_load
 set num_threads=1
 set filetype=binary
 save v(inp) v(inn) v(outp) v(outn) v(vdd_lna) i(vsupply)
-* 40 ns for the balun and coupling to settle, then the 20 ns window
-tran 25p 60n 0 25p
+* 40 ns for the balun and coupling to settle, then the 20 ns window. 50 ps is 40 points
+* a period of the tone.
+tran 50p 60n 0 50p
 let vsupply = v(vdd_lna)
 let isupply = -i(vsupply)
 * a current vector would be written as i(isupply)

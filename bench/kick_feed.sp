@@ -21,11 +21,11 @@ set filetype=binary
 save v(outp) v(outn)
 
 * a package or an LDO puts this much in the feed. It resonates with the on-chip
-* decoupling near 120 MHz, so 100 ps is 80 points a period there; the LNA's own fast
+* decoupling near 120 MHz, so 200 ps is 40 points a period there. The LNA's own fast
 * modes are the kick bench's.
 alter lfeed = 10n
 alter rfeed = 0.5
-tran 100p 600n 0 100p
+tran 200p 600n 0 200p
 write kick_feed.raw v(outp) v(outn)
 .endc
 .end

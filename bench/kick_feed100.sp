@@ -24,7 +24,7 @@ save v(outp) v(outn)
 * 40 MHz; the step is kick_feed's
 alter lfeed = 100n
 alter rfeed = 1
-tran 100p 600n 0 100p
+tran 200p 600n 0 200p
 write kick_feed100.raw v(outp) v(outn)
 .endc
 .end

@@ -22,9 +22,15 @@ op
 let source_offset = 16.85 - @r.xbalun.rsource[temp]
 alter @r.xbalun.rsource[dtemp] = source_offset
 
-* 5 MHz steps put 40 MHz, 500 MHz and 1 GHz on the grid
-noise v(outp,outn) vsource lin 399 10meg 2g 1
+* The rows read 40 MHz to 1 GHz, and 5 MHz steps put 500 MHz on the grid.
+noise v(outp,outn) vsource lin 193 40meg 1g
 setplot noise1
-write noise.raw all
+write noise.raw inoise_spectrum onoise_spectrum
+
+* Each device's share of the output noise, at the band's two ends only, where the post
+* prints it. At every point of the grid the extraction's 1269 noise sources made a 45 MB file.
+noise v(outp,outn) vsource lin 2 40meg 1g 1
+setplot noise3
+write noise_devices.raw all
 .endc
 .end

@@ -17,17 +17,17 @@ xloadn outn mixer_load
 set num_threads=1
 set filetype=binary
 
-* the source at 290 K, as in the noise bench
+* the source at 290 K and the grid of 40 MHz to 1 GHz in 5 MHz steps, as in the noise bench
 op
 let source_offset = 16.85 - @r.xbalun.rsource[temp]
 alter @r.xbalun.rsource[dtemp] = source_offset
 
-noise v(outp,outn) vsource lin 399 10meg 2g 1
+noise v(outp,outn) vsource lin 193 40meg 1g
 setplot noise1
 write noise_full.raw inoise_spectrum onoise_spectrum
 
 alter vgain dc = $&supply_volts
-noise v(outp,outn) vsource lin 399 10meg 2g 1
+noise v(outp,outn) vsource lin 193 40meg 1g
 setplot noise3
 write noise_low.raw inoise_spectrum onoise_spectrum
 .endc

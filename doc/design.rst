@@ -837,6 +837,57 @@ run. The new gain_change bench is stepped at 200 ps, 10 points a period of its
 500 MHz tone, whose figures agree with a 100 ps run within 0.4 mV and
 0.004 dB at tt, slow_cold and fast_hot.
 
+With the gain step in, the CPU time of ``make signoff`` on this machine was
+back at that of the old decks without it, so the steps were widened once more.
+The table compares each deck with the one before it at tt on the whole LNA
+extracted with the gain step, with eight runs side by side and CPU time read
+with ``time``. A start-up run at 100 ns saved only 10% and moved the off
+current by 3%, so start-up stays at 50 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - Now
+     - Figure, before and now
+     - CPU time, before and now
+   * - kick (1 nH feed)
+     - 50 ps
+     - 100 ps, 20 points a period at the feed's resonance
+     - 0.00294 and 0.00296 mV
+     - 100 and 67 s
+   * - kick_feed (10 nH)
+     - 100 ps
+     - 200 ps, 40 points a period at the feed's resonance
+     - 0.00343 and 0.00344 mV
+     - 58 and 44 s
+   * - kick_feed100 (100 nH)
+     - 100 ps
+     - 200 ps
+     - 0.00438 and 0.00430 mV
+     - 64 and 44 s
+   * - function
+     - 25 ps
+     - 50 ps, 40 points a period of the tone
+     - gain 20.985 and 20.983 dB, power 34.94 and 34.94 mW
+     - 43 and 35 s
+
+The noise benches (noise at every corner and in all 30 mismatch samples, and
+noise_low) now run 40 MHz to 1 GHz in 5 MHz steps, the band that their rows
+read, instead of 10 MHz to 2 GHz. Each device's share of the output noise
+is taken from a second analysis at 40 MHz and 1 GHz only, where it is
+printed, and the post groups the extraction's 14000 noise vectors into
+devices in a time linear in their number. Every figure of both benches is
+unchanged to the printed digits at tt, and a noise run with its post went
+from about 36 s to 11 s.
+
+The limit of the ringing rows reads the last 100 ns of 1 us after a kick. The
+kick benches have read the last 100 ns of a 600 ns run since the first cut,
+about 0.5 us after the kicks, where a ring that dies out is larger than at
+1 us. A ring that grows slowly enough to stay under 2 mV at 0.6 us but not at
+1 us would pass here.
+
 Crossings
 ---------
 

@@ -201,15 +201,15 @@ def device_noise(contributions):
                 break
     names.pop("spectrum", None)
 
+    # A name's parent is its longest proper prefix that is itself a name and ends where the
+    # name goes on with '_' or '.'. Looking the prefixes up keeps this linear in the names:
+    # an extraction has some 14000 of them.
     parents = {}
     for name in names:
-        candidates = [
-            other
-            for other in names
-            if len(other) < len(name) and name.startswith(other) and name[len(other)] in "_."
-        ]
-        if candidates:
-            parents[name] = max(candidates, key=len)
+        for end in range(len(name) - 1, 0, -1):
+            if name[end] in "_." and name[:end] in names:
+                parents[name] = name[:end]
+                break
 
     extended = set(parents.values())
     return {

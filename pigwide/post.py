@@ -170,16 +170,18 @@ def report_noise_figure(report, freq, nf, suffix="", label=""):
 
 def post_noise(folder, options, report):
     plot, nf = noise_figure(folder / "noise.raw", options.source_ohms)
-    freq = plot.scale()
-    report_noise_figure(report, freq, nf)
+    report_noise_figure(report, plot.scale(), nf)
 
+    # each device's share, from a second run at the band's ends only
+    plot = read_plot(folder / "noise_devices.raw", ["frequency", "onoise_spectrum"])
+    freq = plot.scale()
     contributions = {
         name: plot.power_density(name)
         for name in plot.names()
         if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"
     }
     if not contributions:
-        report.note("no per-device noise vectors in noise.raw")
+        report.note("no per-device noise vectors in noise_devices.raw")
         return
     devices = measure.device_noise(contributions)
     total = plot.power_density("onoise_spectrum")

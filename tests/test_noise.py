@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from pigwide import measure
-from support import post_figures, run_ngspice
+from support import figures, post_figures, run_ngspice, run_post
 
 
 @pytest.mark.parametrize(
@@ -26,6 +26,15 @@ def test_matched_pad_has_its_loss_as_noise_figure(tmp_path, loss_db, units):
         shares = dict(re.findall(r"(\S+) ([\d.]+)%", listed))
         assert float(shares["rs"]) == pytest.approx(source_share, abs=0.1)
         assert f"all 4 devices add up to 100.0% of the output noise at {label}" in stdout
+
+
+def test_missing_device_shares_fail_the_run(tmp_path):
+    run_ngspice("pad_noise.sp", tmp_path, {"LOSS_DB": "6", "NOISE_UNITS": ""})
+    (tmp_path / "noise_devices.raw").unlink()
+    result = run_post("noise", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert figures(result.stdout) == {}, result.stdout
+    assert "noise_devices.raw" in result.stderr
 
 
 def test_source_resistance_is_a_parameter(tmp_path):

@@ -19,5 +19,9 @@ NOISE_UNITS
 run
 setplot noise1
 write noise.raw
+* each resistor's share at the band's ends, as the noise bench writes it
+noise v(out) Vin lin 2 40e6 1e9 1
+setplot noise3
+write noise_devices.raw
 .endc
 .end

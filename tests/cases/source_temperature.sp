@@ -9,8 +9,11 @@ xbalun src out balun
 set num_threads=1
 set filetype=binary
 SOURCE_TEMPERATURE_LINES
-noise v(out) Vin dec 5 10e6 1e9 1
+noise v(out) Vin dec 5 10e6 1e9
 setplot noise1
 write noise.raw
+noise v(out) Vin lin 2 40e6 1e9 1
+setplot noise3
+write noise_devices.raw
 .endc
 .end
