@@ -882,6 +882,12 @@ devices in a time linear in their number. Every figure of both benches is
 unchanged to the printed digits at tt, and a noise run with its post went
 from about 36 s to 11 s.
 
+After these changes ``make signoff`` (commit 5827606) took 13 minutes of wall
+time and 70 minutes of CPU time on 8 cores, against 117 CPU minutes before
+them (commit 33ef9df, with gain_change at 100 ps) and 119 for the decks of
+commit e80bfc2 without the gain step. Every figure of the whole LNA's rows
+moved by less than 0.5% of its value, and every fault was caught.
+
 The limit of the ringing rows reads the last 100 ns of 1 us after a kick. The
 kick benches have read the last 100 ns of a 600 ns run since the first cut,
 about 0.5 us after the kicks, where a ring that dies out is larger than at

@@ -66,11 +66,16 @@ First review
    * - R5
      - One long start-up transient at a fine step would take most of CI.
      - serious
-     - Start-up at a 5 ns step, separate 600 ns kick benches at 20 ps.
-     - each bench timed once at tt (README)
+     - Each transient bench stepped by the fastest signal that it carries
+       and run for the settling that its figure needs, separate 600 ns kick
+       benches, IIP3 from one beat at two levels, noise on the band only.
+     - each bench timed in one ``make signoff`` (README), each changed deck
+       against the one before at tt (``doc/design.rst``, Transient benches)
      - Met. The extracted LNA made the transient benches slow (see
-       ``doc/failures.rst``). The slowest bench (iip3) takes 11 minutes and
-       the whole sign-off of the four configurations 15 minutes on 8 cores.
+       ``doc/failures.rst``). On commit 5827606, with the gain step, the
+       four configurations took 13 minutes and 70 CPU minutes on 8 cores,
+       against 119 CPU minutes for the decks of e80bfc2 without it, and the
+       longest run (gain_change) 2.8 minutes.
    * - R6
      - en rising drives the M2 gate below ground.
      - minor

@@ -43,7 +43,7 @@ is described in `doc/design.rst`, the review findings and their status in
 ## Results
 
 Every figure below is from one run of `make signoff` (`signoff run` on each
-configuration in `signoff/`) on commit 33ef9df, over the five corners tt,
+configuration in `signoff/`) on commit 5827606, over the five corners tt,
 slow_hot, slow_cold, fast_cold and fast_hot, on the whole LNA drawn and
 extracted (capacitance only). Rows of the specification at tt alone say so,
 and rows over mismatch are the 30 fixed-seed samples at tt. The model rows
@@ -163,15 +163,24 @@ line reads `SIGNOFF PASS` is signed off. `.ci/run` installs the packages, runs
 the tests, runs `signoff run` on every configuration and prints
 `signoff/pending`.
 
-The benches below were timed in one run of `make signoff` on 8 cores. The
-whole run took 22 minutes for the four configurations, of which 19 minutes
-were the whole LNA's benches and 2 minutes its planted faults. Each time is one
-run at tt on the extracted LNA, with the other benches running beside it.
+The benches below were timed in one run of `make signoff` on commit 5827606,
+on 8 cores with nothing else running. The four configurations took 13 minutes
+of wall time and 70 minutes of CPU time (`time`, user), against 19 minutes
+and 119 minutes for the decks of commit e80bfc2 on the same machine, which
+had no gain step. The longest single run was 2.8 minutes (gain_change). Each
+time below is one run at tt on the extracted LNA, with the other benches
+running beside it, and the last column is the bench's runs at every corner
+and sample added up. `.ci/run` prints the CPU time and the longest runs at
+its end.
 
-| bench | time |
-|---|---|
-| ac, noise, sparam, supply, loops, mismatch (each sample), model | 2 to 12 s |
-| function | 88 s |
-| kick, kick_feed, kick_feed100 | 242 s, 252 s, 224 s |
-| startup | 578 s |
-| iip3 | 916 s |
+| bench | one run at tt | all its runs |
+|---|---|---|
+| ac, ac_low, sparam, sparam_low, supply, noise, noise_low, off_low (each) | 4 to 8 s | 0.4 to 3.8 min |
+| loops, model | 11 s, 28 s | 0.9, 2.1 min |
+| function | 21 s | 1.7 min |
+| kick, kick_feed, kick_feed100 | 60 s, 32 s, 32 s | 5.4, 2.6, 2.8 min |
+| startup | 89 s | 7.2 min |
+| iip3, iip3_low (tt only) | 156 s, 161 s | 2.6, 2.7 min |
+| gain_change | 169 s | 13.4 min |
+
+The four planted faults took 109 s of the whole LNA's run.
