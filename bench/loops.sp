@@ -17,6 +17,7 @@ lfeed supply feed 1n
 rfeed feed vdd_lna 0.2
 venable enable 0 dc {vdd}
 vgain gain 0 dc 0
+.csparam supply_volts={vdd}
 renable enable en 1k
 rgain gain gain_low 1k
 
@@ -42,45 +43,58 @@ set num_threads=1
 set filetype=binary
 save v(vb4) i(vtian4) v(vb5) i(vtian5) v(sense) i(vtians)
 
-* M4 loop, voltage then current injection
-alter @vtian4[acmag] = 1
-ac dec 40 1 10g
-alter @vtian4[acmag] = 0
-alter @itian4[acmag] = 1
-ac dec 40 1 10g
-alter @itian4[acmag] = 0
-let voltage_v = ac1.v(vb4)
-let voltage_i = ac1.i(vtian4)
-let current_v = v(vb4)
-let current_i = i(vtian4)
-settype notype voltage_v voltage_i current_v current_i
-write loops_m4.raw voltage_v voltage_i current_v current_i
+* Full gain, then gain_low high, where the switched segments of M5 and M6 are cut and the
+* loops through the output stage lose gain. Each loop is run with voltage, then current
+* injection, and the first run's plot is kept by name.
+set prefix = loops_
+foreach mode full low
+  * M4 loop
+  alter @vtian4[acmag] = 1
+  ac dec 40 1 10g
+  set voltage_run = $curplot
+  alter @vtian4[acmag] = 0
+  alter @itian4[acmag] = 1
+  ac dec 40 1 10g
+  alter @itian4[acmag] = 0
+  let voltage_v = {$voltage_run}.v(vb4)
+  let voltage_i = {$voltage_run}.i(vtian4)
+  let current_v = v(vb4)
+  let current_i = i(vtian4)
+  settype notype voltage_v voltage_i current_v current_i
+  write {$prefix}m4.raw voltage_v voltage_i current_v current_i
 
-* M5 loop, the same way
-alter @vtian5[acmag] = 1
-ac dec 40 1 10g
-alter @vtian5[acmag] = 0
-alter @itian5[acmag] = 1
-ac dec 40 1 10g
-let voltage_v = ac3.v(vb5)
-let voltage_i = ac3.i(vtian5)
-let current_v = v(vb5)
-let current_i = i(vtian5)
-settype notype voltage_v voltage_i current_v current_i
-write loops_m5.raw voltage_v voltage_i current_v current_i
+  * M5 loop
+  alter @vtian5[acmag] = 1
+  ac dec 40 1 10g
+  set voltage_run = $curplot
+  alter @vtian5[acmag] = 0
+  alter @itian5[acmag] = 1
+  ac dec 40 1 10g
+  alter @itian5[acmag] = 0
+  let voltage_v = {$voltage_run}.v(vb5)
+  let voltage_i = {$voltage_run}.i(vtian5)
+  let current_v = v(vb5)
+  let current_i = i(vtian5)
+  settype notype voltage_v voltage_i current_v current_i
+  write {$prefix}m5.raw voltage_v voltage_i current_v current_i
 
-* shunt loop, the same way
-alter @itian5[acmag] = 0
-alter @vtians[acmag] = 1
-ac dec 40 1 10g
-alter @vtians[acmag] = 0
-alter @itians[acmag] = 1
-ac dec 40 1 10g
-let voltage_v = ac5.v(sense)
-let voltage_i = ac5.i(vtians)
-let current_v = v(sense)
-let current_i = i(vtians)
-settype notype voltage_v voltage_i current_v current_i
-write loops_shunt.raw voltage_v voltage_i current_v current_i
+  * shunt loop
+  alter @vtians[acmag] = 1
+  ac dec 40 1 10g
+  set voltage_run = $curplot
+  alter @vtians[acmag] = 0
+  alter @itians[acmag] = 1
+  ac dec 40 1 10g
+  alter @itians[acmag] = 0
+  let voltage_v = {$voltage_run}.v(sense)
+  let voltage_i = {$voltage_run}.i(vtians)
+  let current_v = v(sense)
+  let current_i = i(vtians)
+  settype notype voltage_v voltage_i current_v current_i
+  write {$prefix}shunt.raw voltage_v voltage_i current_v current_i
+
+  alter vgain dc = $&supply_volts
+  set prefix = loops_low_
+end
 .endc
 .end

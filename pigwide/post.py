@@ -474,8 +474,8 @@ def post_mismatch(folder, options, report):
         report.figure(name, measure.value_at_log_frequency(freq, measure.db20(response / drive), 500e6))
 
 
-def loop_runs(folder, name):
-    plot = read_plot(folder / f"loops_{name}.raw", ["frequency", "voltage_v", "voltage_i", "current_v", "current_i"])
+def loop_runs(folder, prefix, name):
+    plot = read_plot(folder / f"{prefix}{name}.raw", ["frequency", "voltage_v", "voltage_i", "current_v", "current_i"])
     runs = [plot.vector(vector) for vector in ("voltage_v", "voltage_i", "current_v", "current_i")]
     return plot.scale(), measure.tian_loop_gain(*runs)
 
@@ -484,25 +484,30 @@ def listed(crossings):
     return ", ".join(f"{degrees:.1f} deg at {frequency / 1e6:.4g} MHz" for frequency, degrees in crossings)
 
 
-def post_loops(folder, options, report):
+def report_loops(folder, options, report, prefix, suffix, label):
     for name in LOOPS:
-        freq, loop = loop_runs(folder, name)
+        freq, loop = loop_runs(folder, prefix, name)
         unity, margin = measure.phase_margin(freq, loop)
         crossings = measure.unity_crossings(freq, loop)
 
-        report.figure(f"pm_{name}_deg", margin)
-        report.figure(f"unity_{name}_mhz", unity / 1e6)
-        report.figure(f"dc_gain_{name}_db", measure.value_at_log_frequency(freq, measure.db20(loop), options.dc_hz))
+        report.figure(f"pm_{name}{suffix}_deg", margin)
+        report.figure(f"unity_{name}{suffix}_mhz", unity / 1e6)
+        report.figure(f"dc_gain_{name}{suffix}_db", measure.value_at_log_frequency(freq, measure.db20(loop), options.dc_hz))
         if len(crossings) > 1:
-            report.note(f"{name} loop crosses unity {len(crossings)} times: {listed(crossings)}")
+            report.note(f"{name} loop{label} crosses unity {len(crossings)} times: {listed(crossings)}")
 
     # The shunt is AC-coupled, so its loop rises through unity as well as falling.
-    freq, loop = loop_runs(folder, "shunt")
+    freq, loop = loop_runs(folder, prefix, "shunt")
     crossings = measure.band_crossings(freq, loop)
-    report.figure("pm_shunt_deg", min(margin for _, margin in crossings))
-    report.figure("unity_shunt_mhz", crossings[-1][0] / 1e6)
-    report.figure("peak_gain_shunt_db", float(np.max(measure.db20(loop))))
-    report.note(f"shunt loop crosses unity {len(crossings)} times: {listed(crossings)}")
+    report.figure(f"pm_shunt{suffix}_deg", min(margin for _, margin in crossings))
+    report.figure(f"unity_shunt{suffix}_mhz", crossings[-1][0] / 1e6)
+    report.figure(f"peak_gain_shunt{suffix}_db", float(np.max(measure.db20(loop))))
+    report.note(f"shunt loop{label} crosses unity {len(crossings)} times: {listed(crossings)}")
+
+
+def post_loops(folder, options, report):
+    report_loops(folder, options, report, "loops_", "", "")
+    report_loops(folder, options, report, "loops_low_", "_low", " in low gain")
 
 
 BENCHES = {

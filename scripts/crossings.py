@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["ac", "noise", "sparam", "kick", "kick_feed", "kick_feed100", "supply", "loops"]
+BENCHES = ["ac", "ac_low", "noise", "noise_low", "sparam", "kick", "kick_feed", "kick_feed100", "supply", "loops"]
 COLUMNS = [
     ("gain", "gain (dB)"),
     ("f_high", "f_high (GHz)"),

@@ -131,9 +131,9 @@ def loop_m4(f):
     return 31.6e-3 * parallel(1e3, 1 / (s * 1.59e-9)) * load / (1e3 + load)
 
 
-def loop_m5(f):
+def loop_m5(f, first_ohms=1e3):
     s = 2j * np.pi * f
-    return 10e-3 * parallel(1e3, 1 / (s * 200e-12)) / (1 + s * 1e3 * 100e-12)
+    return 10e-3 * parallel(first_ohms, 1 / (s * 200e-12)) / (1 + s * 1e3 * 100e-12)
 
 
 def loop_shunt(f):
@@ -160,6 +160,20 @@ def test_loops_bench_on_known_rc_loops(tmp_path):
     assert "shunt loop crosses unity 2 times" in stdout
 
 
+def test_loops_bench_reads_the_second_mode_from_its_own_files(tmp_path):
+    run_ngspice("loops_rc.sp", tmp_path)
+    found, stdout = post_figures("loops", "--dir", tmp_path)
+
+    unity, margin = margin_of(lambda f: loop_m5(f, 500))
+    assert found["pm_m5_low_deg"] == pytest.approx(margin, abs=0.05)
+    assert found["unity_m5_low_mhz"] == pytest.approx(unity / 1e6, rel=1e-3)
+    assert found["dc_gain_m5_low_db"] == pytest.approx(found["dc_gain_m5_db"] - measure.db20(2), abs=0.01)
+    for name in ("pm_m4", "unity_m4", "pm_shunt", "unity_shunt"):
+        units = "deg" if name.startswith("pm") else "mhz"
+        assert found[f"{name}_low_{units}"] == pytest.approx(found[f"{name}_{units}"], rel=1e-6)
+    assert "shunt loop in low gain crosses unity 2 times" in stdout
+
+
 @pytest.mark.parametrize(
     "replace, message",
     [
@@ -177,7 +191,7 @@ def test_loops_bench_fails_on_a_loop_without_a_margin(tmp_path, replace, message
     assert message in result.stderr
 
 
-@pytest.mark.parametrize("name", ["loops_m5.raw", "loops_shunt.raw"])
+@pytest.mark.parametrize("name", ["loops_m5.raw", "loops_shunt.raw", "loops_low_m4.raw", "loops_low_shunt.raw"])
 @pytest.mark.parametrize("damage", ["missing", "text", "truncated"])
 def test_loops_bench_fails_on_a_bad_later_raw_file(tmp_path, damage, name):
     run_ngspice("loops_rc.sp", tmp_path)

@@ -3,6 +3,7 @@
 * Loop m5: the same with 10 mS and 200 pF, a wider first pole and no load at the input.
 * Loop shunt: 31.6 mS into 1 kohm || 159 pF, then a 1.59 nF series capacitor into 1 kohm
 * (a 100 kHz high-pass), and 1 kohm into 7.96 pF (20 MHz) back to its input.
+* Each loop is run twice, the second time with loop m5's first resistor at 500 ohm.
 .param gm4=31.6m gm5=10m gms=31.6m
 g4 a4 0 vb4 0 {gm4}
 r4a a4 0 1k
@@ -35,40 +36,50 @@ itians 0 vbs dc 0 ac 0
 .control
 set num_threads=1
 set filetype=binary
-alter @vtian4[acmag] = 1
-ac dec 40 1 10g
-alter @vtian4[acmag] = 0
-alter @itian4[acmag] = 1
-ac dec 40 1 10g
-alter @itian4[acmag] = 0
-let voltage_v = ac1.v(vb4)
-let voltage_i = ac1.i(vtian4)
-let current_v = v(vb4)
-let current_i = i(vtian4)
-settype notype voltage_v voltage_i current_v current_i
-write loops_m4.raw voltage_v voltage_i current_v current_i
-alter @vtian5[acmag] = 1
-ac dec 40 1 10g
-alter @vtian5[acmag] = 0
-alter @itian5[acmag] = 1
-ac dec 40 1 10g
-let voltage_v = ac3.v(vb5)
-let voltage_i = ac3.i(vtian5)
-let current_v = v(vb5)
-let current_i = i(vtian5)
-settype notype voltage_v voltage_i current_v current_i
-write loops_m5.raw voltage_v voltage_i current_v current_i
-alter @itian5[acmag] = 0
-alter @vtians[acmag] = 1
-ac dec 40 1 10g
-alter @vtians[acmag] = 0
-alter @itians[acmag] = 1
-ac dec 40 1 10g
-let voltage_v = ac5.v(vbs)
-let voltage_i = ac5.i(vtians)
-let current_v = v(vbs)
-let current_i = i(vtians)
-settype notype voltage_v voltage_i current_v current_i
-write loops_shunt.raw voltage_v voltage_i current_v current_i
+set prefix = loops_
+foreach mode full low
+  alter @vtian4[acmag] = 1
+  ac dec 40 1 10g
+  set voltage_run = $curplot
+  alter @vtian4[acmag] = 0
+  alter @itian4[acmag] = 1
+  ac dec 40 1 10g
+  alter @itian4[acmag] = 0
+  let voltage_v = {$voltage_run}.v(vb4)
+  let voltage_i = {$voltage_run}.i(vtian4)
+  let current_v = v(vb4)
+  let current_i = i(vtian4)
+  settype notype voltage_v voltage_i current_v current_i
+  write {$prefix}m4.raw voltage_v voltage_i current_v current_i
+  alter @vtian5[acmag] = 1
+  ac dec 40 1 10g
+  set voltage_run = $curplot
+  alter @vtian5[acmag] = 0
+  alter @itian5[acmag] = 1
+  ac dec 40 1 10g
+  alter @itian5[acmag] = 0
+  let voltage_v = {$voltage_run}.v(vb5)
+  let voltage_i = {$voltage_run}.i(vtian5)
+  let current_v = v(vb5)
+  let current_i = i(vtian5)
+  settype notype voltage_v voltage_i current_v current_i
+  write {$prefix}m5.raw voltage_v voltage_i current_v current_i
+  alter @vtians[acmag] = 1
+  ac dec 40 1 10g
+  set voltage_run = $curplot
+  alter @vtians[acmag] = 0
+  alter @itians[acmag] = 1
+  ac dec 40 1 10g
+  alter @itians[acmag] = 0
+  let voltage_v = {$voltage_run}.v(vbs)
+  let voltage_i = {$voltage_run}.i(vtians)
+  let current_v = v(vbs)
+  let current_i = i(vtians)
+  settype notype voltage_v voltage_i current_v current_i
+  write {$prefix}shunt.raw voltage_v voltage_i current_v current_i
+  * the second mode halves loop m5's first-stage load, as gain_low halves M5's gm
+  alter r5a = 500
+  set prefix = loops_low_
+end
 .endc
 .end
