@@ -602,8 +602,7 @@ The loops bench opens each of the three loops in both modes. With gain_low
 high the M5 loop crosses unity a little lower (0.62 against 0.73 MHz at tt)
 and keeps 96.9 degrees or more of phase margin, the M4 loop 63.1 degrees and the
 shunt loop 57.7 degrees, each at least as much as in full gain (loops bench
-at every corner on the whole LNA extracted, commit 2d59c27 with the low-gain
-runs added).
+at every corner on the whole LNA extracted, ``make signoff`` on commit 0b74787).
 
 The switched segment is 8 of each device's 14 fingers, not half. Halving
 the devices doubles their output resistance, and at tt the op gives

@@ -520,3 +520,18 @@ and the model bench's low-gain check then stopped the run. The core script now w
 boxes to ``build/gds/lna_core_ports.tcl``, and the top cell starts the vb5 drop from there. With
 the fault planted the gain is 20.1 dB and the balance 0.70 (ac and model benches, tt, whole LNA
 extracted), and ``signoff/lna_top.toml`` still passes DRC and LVS.
+
+CI past its time on a slower machine
+------------------------------------
+
+On a clean clone of e80bfc2, run on an 8-core machine slower than this one,
+the iip3 run at tt did not finish within signoff's 30 minutes for one run, and
+the whole CI took 47 minutes and 324 CPU minutes. Every transient deck was
+stepped at 10 to 50 ps whatever it carried, and the IIP3 deck ran two 600 ns
+transients. The decks are now stepped by the fastest signal that each carries
+and run for the settling that their figures need (``doc/design.rst``,
+Transient benches). The noise post also grouped the extraction's 14000 noise
+vectors into devices by comparing every pair, 15 s a run over 35 runs. It now
+looks up each name's prefixes, and the shares are taken at 40 MHz and 1 GHz
+only. ``make signoff`` on this machine went from 119 to 70 CPU minutes
+(commits e80bfc2 and 5827606), with the gain step's benches added.

@@ -43,7 +43,7 @@ is described in `doc/design.rst`, the review findings and their status in
 ## Results
 
 Every figure below is from one run of `make signoff` (`signoff run` on each
-configuration in `signoff/`) on commit 5827606, over the five corners tt,
+configuration in `signoff/`) on commit 0b74787, over the five corners tt,
 slow_hot, slow_cold, fast_cold and fast_hot, on the whole LNA drawn and
 extracted (capacitance only). Rows of the specification at tt alone say so,
 and rows over mismatch are the 30 fixed-seed samples at tt. The model rows
