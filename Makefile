@@ -39,9 +39,19 @@ function: setup layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# The whole LNA's benches fill the cores, and the drawn cells' own runs, mostly single-threaded
+# DRC, LVS and extraction, go beside them. Each log is printed whole once all have ended.
+SIGNOFF_LOGS := build/signoff-logs
 signoff: setup layout
-	@status=0; for config in $(CONFIGS); do \
-	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || status=1; \
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat $(SIGNOFF_LOGS)/$$name.log; \
+	  test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 # doc/gain_nf_corners.png, doc/s11_corners.png, doc/supply_corners.png, doc/gain_step_corners.png,

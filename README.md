@@ -184,4 +184,8 @@ its end.
 | iip3, iip3_low (tt only) | 156 s, 161 s | 2.6, 2.7 min |
 | gain_change | 169 s | 13.4 min |
 
-The four planted faults took 109 s of the whole LNA's run.
+The four planted faults took 109 s of the whole LNA's run. In that run the
+configurations ran one after another, and lna_bias, lna_core and lna_top took
+about 2 minutes after the whole LNA's 9 (again so on 0b74787). `make signoff`
+now runs them beside the whole LNA's, and prints each log whole once all
+four have ended.
