@@ -25,11 +25,18 @@ COLUMNS = [
     ("supply_conductance", "supply conductance (mS)"),
     ("pm_m4", "M4 loop margin (deg)"),
     ("pm_shunt", "shunt loop margin (deg)"),
+    ("nf_low", "low-gain NF max (dB)"),
+    ("nf_pad", "NF max, 0.4 pF pad (dB)"),
+    ("s11_pad", "S11 max, 0.4 pF pad (dB)"),
+    ("nf_low_pad", "low-gain NF max, 0.4 pF pad (dB)"),
 ]
 
+# signoff sim prints "row NAME, met: VALUE UNIT (at most LIMIT) at CORNER", with the row's at
+# parameters after the corner ("at tt cpin=0.4p"); older versions said "met on the extracted:"
 ROW_LINE = re.compile(
-    r"^row (?P<name>\w+), (?P<status>met|missed) on the (?P<netlist>\w+): (?P<value>\S+)"
-    r"(?: (?P<unit>[^\s(]+))? \((?P<bound>at least|at most) (?P<limit>[^)]+)\) at (?P<where>\S+)$"
+    r"^row (?P<name>\w+), (?P<status>met|missed)(?: on the (?P<netlist>\w+))?: (?P<value>\S+)"
+    r"(?: (?P<unit>[^\s(]+))? \((?P<bound>at least|at most) (?P<limit>[^)]+)\) at (?P<where>\S+(?: \S+=\S+)*)"
+    r"(?:; .*)?$"
 )
 UNMEASURED_LINE = re.compile(r"^row (?P<name>\w+), not measured: (?P<reason>.*)$")
 
@@ -83,11 +90,20 @@ def run_crossing(config, corner, out):
     return result.returncode, result.stdout, log
 
 
-def verdicts(stdout, corner):
+def row_place(spec, corner):
+    """Where signoff prints a row's verdict: the corner, then the row's at parameters."""
+    at = spec.get("at", {})
+    for name, value in at.items():
+        if isinstance(value, list):
+            raise SystemExit(f"crossings: row {spec['name']} sets {name} to several values")
+    return " ".join([corner] + [f"{name}={value}" for name, value in at.items()])
+
+
+def verdicts(stdout, corner, rows):
     found, unmeasured = {}, {}
     for line in stdout.splitlines():
         match = ROW_LINE.match(line.strip())
-        if match and match["where"] == corner:
+        if match and match["name"] in rows and match["where"] == row_place(rows[match["name"]], corner):
             found[match["name"]] = (match["status"], float(match["value"]), match["unit"] or "")
             continue
         match = UNMEASURED_LINE.match(line.strip())
@@ -98,7 +114,7 @@ def verdicts(stdout, corner):
 
 def judge_crossing(rows, returncode, stdout, corner, log):
     """Cells of one table row, the misses, and the errors that keep it from counting."""
-    found, unmeasured = verdicts(stdout, corner)
+    found, unmeasured = verdicts(stdout, corner, rows)
     errors = []
     # signoff sim exits with 1 when a row is missed, which the table shows
     explained = returncode == 1 and any(verdict[0] == "missed" for verdict in found.values())
@@ -152,8 +168,9 @@ def table_text(command, state, lines):
         "Crossings",
         "=========",
         "",
-        f"Made by ``{command}`` on {state}, with lna_core extracted from ``make layout``.",
-        f"Each crossing ran the {', '.join(BENCHES[:-1])} and {BENCHES[-1]} benches once without mismatch samples.",
+        f"Made by ``{command}`` on {state}, with the whole LNA extracted from ``make layout``.",
+        f"Each crossing ran the {', '.join(BENCHES[:-1])} and {BENCHES[-1]} benches once without mismatch samples,",
+        "and the rows that carry the pad again with it.",
         "Each figure is signoff's value for the row named in its column, and a missed one is in bold.",
         "",
         ".. list-table::",
