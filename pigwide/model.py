@@ -7,7 +7,7 @@ term is its share of the differential output noise against the 75 ohm source's o
 
 import json
 import math
-from dataclasses import dataclass, fields, replace
+from dataclasses import MISSING, dataclass, fields, replace
 from pathlib import Path
 
 BOLTZMANN = 1.380649e-23
@@ -96,6 +96,8 @@ class Parameters:
     # currents, for the unboosted comparison
     id2: float
     id_cs: float
+    # the SoC's pad and ESD on the pin, to vss (the fixture's cpin), beside the LNA's own c_pin
+    c_pad: float = 0.0
 
 
 def load_parameters(path):
@@ -109,7 +111,8 @@ def load_parameters(path):
         raise ModelError(f"{path}: not an operating-point file ({error})") from None
     if not isinstance(table, dict):
         raise ModelError(f"{path}: not an operating-point file (no table)")
-    names = [field.name for field in fields(Parameters)]
+    # a field with a default (the pad) may be left out, as files before it were written
+    names = [field.name for field in fields(Parameters) if field.name in table or field.default is MISSING]
     missing = [name for name in names if name not in table]
     if missing:
         raise ModelError(f"{path}: missing {', '.join(missing)}")
@@ -196,7 +199,7 @@ def half_circuit(p, frequency, source=0.0, cg=0.0, cs=0.0, cg_load=0.0, output=0
     Kirchhoff's current law at the pin, cgp and csp, with M2's drain current
     id2 = gm2 (k2 csp - pin) - gmb2 pin + gds2 (cgp - pin) + cg, and CX carrying
     yx (cgp + csp) out of both nodes since csn = -csp and cgn = -cgp:
-        (pin - source)/Zs + Ypin pin - id2 = 0
+        (pin - source)/Zs + Ypin pin - id2 = 0, with Ypin the LNA's own and the pad's
         Ycgp cgp + yx (cgp + csp) + id2 = cg_load
         Ycsp csp + yx (csp + cgp) + (gm1 k1 a3 + gm4 k4) pin + (gm1 kappa1 a3 + gm4 kappa4) csp = cs
     """
@@ -210,7 +213,7 @@ def half_circuit(p, frequency, source=0.0, cg=0.0, cs=0.0, cg_load=0.0, output=0
     gm_cs = p.gm1 * k1 * cascode + p.gm4 * k4
     miller = p.gm1 * p.kappa1 * cascode + p.gm4 * p.kappa4
     yx = s * p.cx
-    y_pin = 1 / zs + p.g_pin + s * p.c_pin
+    y_pin = 1 / zs + p.g_pin + s * (p.c_pin + p.c_pad)
 
     # id2 = d_pin pin + d_cgp cgp + d_csp csp + cg
     d_pin, d_cgp, d_csp = -(p.gm2 + p.gmb2 + p.gds2), p.gds2, p.gm2 * k2

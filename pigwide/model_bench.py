@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 from collections import Counter
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -319,9 +320,22 @@ def device_path(core, element):
     return f"@m.{core.path}.{element.name}.m{element.model}"
 
 
-def lna_deck(core, header, netlist, mode="full"):
+def pad_capacitance():
+    """The pad and ESD capacitance on each pin, from the fixture's cpin when a row sets it."""
+    text = os.environ.get("SIGNOFF_CPIN", "0")
+    try:
+        value = spice_number(text)
+    except (BenchError, ValueError) as error:
+        raise BenchError(f"cpin {text!r} is not a capacitance") from error
+    if value < 0:
+        raise BenchError(f"cpin {text!r} is negative")
+    return value
+
+
+def lna_deck(core, header, netlist, mode="full", pad=0.0):
     """The LNA in the benches' fixture, in full gain or with gain_low high, writing its raw files
-    under the mode's prefix."""
+    under the mode's prefix. The pad sits on the balun's side of the pin ammeters, so the pin
+    current is the LNA's own."""
     devices = [element for role in ROLES for half in "pn" for element in core.devices(role, half) + core.switches(role, half)]
     nodes = [core.probe(name) for name in PINS + NODES] + [core.probe(other_half(name)) for name in PINS + NODES]
     saved = " ".join(nodes) + " i(vpinp) i(vpinn)"
@@ -337,6 +351,8 @@ def lna_deck(core, header, netlist, mode="full"):
         "xlna pinp pinn outp outn en gain_low vdd_lna 0 lna",
         "vpinp inp pinp 0",
         "vpinn inn pinn 0",
+        f"cpadp inp 0 {pad:g}",
+        f"cpadn inn 0 {pad:g}",
         "vsupply supply 0 dc {vdd}",
         "venable enable 0 dc {vdd}",
         "vgain gain 0 dc {vdd}" if mode == "low" else "vgain gain 0 dc 0",
@@ -592,9 +608,9 @@ def extract(core, roles, resistances, capacitances, noise, ac_mid, ac_low, temp_
     return model.Parameters(**values)
 
 
-def simulate(core, header, netlist, folder, temp_k, mode):
+def simulate(core, header, netlist, folder, temp_k, mode, pad=0.0):
     """Block parameters of one gain mode, with the simulated NF and gain at mid band."""
-    name, deck = lna_deck(core, header, netlist, mode)
+    name, deck = lna_deck(core, header, netlist, mode, pad)
     values = printed(run((name, deck), folder, TIMEOUT))
     roles = operating_point(core, values, mode)
     name, deck = replica_deck(core, header, roles, mode)
@@ -620,7 +636,7 @@ def simulate(core, header, netlist, folder, temp_k, mode):
         if not admittance:
             raise BenchError(f"the replica run printed no admittance for {name}")
         capacitances[name] = abs(admittance) / (2 * math.pi * MID_BAND)
-    parameters = extract(core, roles, resistances, capacitances, noise, ac_mid, ac_low, temp_k)
+    parameters = replace(extract(core, roles, resistances, capacitances, noise, ac_mid, ac_low, temp_k), c_pad=pad)
     model.save_parameters(parameters, folder / f"model_parameters_{mode}.json")
 
     simulated = read_plot(folder / f"{mode}_noise_mid.raw", ["frequency", "inoise_spectrum"])
@@ -652,9 +668,10 @@ def main():
         print(f"Error: the model bench runs under signoff ({error})", file=sys.stderr)
         return 1
     try:
+        pad = pad_capacitance()
         core = Core(Path(netlist).read_text())
-        p, nf_simulated, gain_simulated = simulate(core, header, netlist, folder, temp_k, "full")
-        low, nf_low_simulated, gain_low_simulated = simulate(core, header, netlist, folder, temp_k, "low")
+        p, nf_simulated, gain_simulated = simulate(core, header, netlist, folder, temp_k, "full", pad)
+        low, nf_low_simulated, gain_low_simulated = simulate(core, header, netlist, folder, temp_k, "low", pad)
     except (BenchError, RawFileError, model.ModelError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

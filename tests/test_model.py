@@ -144,3 +144,24 @@ def test_incomplete_or_wrong_values_fail(tmp_path):
     path.write_text(json.dumps(table))
     with pytest.raises(model.ModelError, match="gm5"):
         model.load_parameters(path)
+
+
+def test_the_pad_loads_the_pin_as_the_lna_own_capacitance_does():
+    pad = ideal(c_pad=0.4e-12)
+    own = ideal(c_pin=0.4e-12)
+    for frequency in (40e6, MID, 1e9):
+        assert model.input_impedance(pad, frequency) == pytest.approx(model.input_impedance(own, frequency), rel=1e-12)
+        assert model.noise_figure_db(pad, frequency) == pytest.approx(model.noise_figure_db(own, frequency), rel=1e-12)
+    # the pad lowers the input impedance's magnitude and raises NF at the band's top
+    assert abs(model.input_impedance(pad, 1e9)) < abs(model.input_impedance(ideal(), 1e9))
+    assert model.noise_figure_db(pad, 1e9) > model.noise_figure_db(ideal(), 1e9)
+
+
+def test_a_file_without_the_pad_reads_as_bare_pins(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    model.save_parameters(ideal(c_pad=0.4e-12), path)
+    assert model.load_parameters(path).c_pad == pytest.approx(0.4e-12)
+    table = json.loads(path.read_text())
+    del table["c_pad"]
+    path.write_text(json.dumps(table))
+    assert model.load_parameters(path).c_pad == 0.0

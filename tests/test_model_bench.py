@@ -220,3 +220,26 @@ def test_the_bench_fails_outside_signoff():
     assert result.returncode != 0
     assert "nf_error_db" not in result.stdout
     assert "runs under signoff" in result.stderr
+
+
+@pytest.mark.parametrize("text, value", [(None, 0.0), ("0", 0.0), ("0.4p", 0.4e-12), ("4e-13", 4e-13)])
+def test_the_pad_comes_from_cpin(monkeypatch, text, value):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_CPIN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CPIN", text)
+    assert model_bench.pad_capacitance() == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["0.4 pF", "-0.4p", "large"])
+def test_a_garbled_or_negative_pad_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CPIN", text)
+    with pytest.raises(BenchError, match="cpin"):
+        model_bench.pad_capacitance()
+
+
+def test_the_pad_sits_outside_the_pin_ammeters():
+    core = Core(netlist())
+    _, lines = model_bench.lna_deck(core, "header.spice", "netlist.spice", "full", 0.4e-12)
+    assert "cpadp inp 0 4e-13" in lines and "cpadn inn 0 4e-13" in lines
+    assert "vpinp inp pinp 0" in lines
