@@ -48,5 +48,17 @@ let switch6_gm = switch6_ohm * gm6s
 print supply_ma csp_v cgp_v outp_v d1p_v vb_cs_v vb_cg_v vb_casc_v m1_ma m2_ma m5_ma
 print m1_margin_v m3_margin_v m4_margin_v m5_margin_v m6_margin_v
 print gm1_ms gm4_ms gm2_ms gm5_ms gm6_ms ro5_ohm ro6_ohm switch5_ohm switch6_ohm switch5_gm switch6_gm
+
+* what loads each pin (fF, one half): the gates behind C1 and C4, M4's gate-drain capacitance that
+* csp multiplies, and M2's source junction and gate-source capacitance, which the gate boost
+* multiplies. Intrinsic parts from BSIM4's cgg, cgd and cgs (magnitudes), overlaps from cgso and cgdo.
+let m1g = 1e15 * (@m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgg] + @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgso] + @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgdo])
+let m4g = 2e15 * (@m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgg] + @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgso] + @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgdo])
+let m4gd = 2e15 * (abs(@m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgd]) + @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgdo])
+let m1gd = 1e15 * (abs(@m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgd]) + @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgdo])
+let m2gs = 1e15 * (abs(@m.xlna.xcore.xcg.xm2p.msky130_fd_pr__nfet_01v8[cgs]) + @m.xlna.xcore.xcg.xm2p.msky130_fd_pr__nfet_01v8[cgso])
+let m2bs = 1e15 * @m.xlna.xcore.xcg.xm2p.msky130_fd_pr__nfet_01v8[capbs]
+let m4cgdo = 2e15 * @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgdo]
+print m1g m1gd m4g m4gd m4cgdo m2gs m2bs
 .endc
 .end
