@@ -535,3 +535,113 @@ vectors into devices by comparing every pair, 15 s a run over 35 runs. It now
 looks up each name's prefixes, and the shares are taken at 40 MHz and 1 GHz
 only. ``make signoff`` on this machine went from 119 to 70 CPU minutes
 (commits e80bfc2 and 5827606), with the gain step's benches added.
+
+Pad budget: NF with the pad over its 4.3 dB budget
+--------------------------------------------------
+
+With 0.4 pF of pad and ESD on each pin, NF at slow_hot and 1 GHz is 4.49 dB on
+the whole LNA extracted (noise bench with cpin = 0.4p, commit a288329), under
+the specification's 4.5 dB but over the 4.3 dB that architecture revision 4
+budgets for the pad. Low-gain NF is 5.30 dB there against 5.0 dB, and NF at
+tt is 3.65 dB at 1 GHz with the pad and 3.49 dB without, against the 3.0 dB
+stretch row. The plan was to take capacitance of the LNA's own off the pins.
+For scale, a pure shunt capacitance does cost NF: a negative cpin of -0.7 pF
+(extracted, slow_hot) gives 4.00 dB in full gain and 4.84 dB in low gain,
+against 4.30 and 5.12 dB at bare pins. Three attempts at the LNA's own pin
+capacitance, each with no extra current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pin capacitance
+     - S11
+     - NF
+   * - PMOS cascode over M4 (580 um, L = 0.15, one a side), its gate from a
+       0.42/0.15 um diode on a 40 uA sink at M1's current density, M4 at
+       L = 0.17 so that M6 keeps its mirrored 2.4 mA (schematic)
+     - 0.76 pF less a pin at 1 GHz (slow_hot, from the sparam bench's
+       admittance)
+     - slow_hot with the pad -11.1 to -14.0 dB
+     - tt 3.33 to 3.39 dB at 1 GHz and 3.33 to 3.35 dB at 40 MHz; slow_hot
+       with the pad 4.24 to 4.32 dB (M6 narrowed instead of M4 shortened)
+   * - C1 and C4 turned over, so that their bottom plates (223 fF a pin to
+       vss in the extraction) hang on the gates (a copy of the extracted
+       netlist with 200 fF moved from each pin to g1 and g4 by plate area)
+     - 0.20 pF less a pin
+     - slow_hot -9.64 to -9.70 dB
+     - slow_hot 4.296 to 4.301 dB bare, 4.490 to 4.495 dB with the pad
+   * - M4's gate-drain capacitance neutralised by a capacitor from each M4
+       gate to the other half's CS output, 40 to 160 fF (schematic)
+     - the Miller part of M4's 110 fF, about 0.8 pF a pin at 160 fF
+     - tt -13.5 to -17.4 dB, with the pad -11.9 to -15.0 dB
+     - tt 3.334 to 3.359 dB bare and 3.477 to 3.504 dB with the pad, at 1 GHz
+
+The cascode lowers M4's drain-source voltage to about 0.38 V, where M4's own
+output resistance (about 190 ohm a half at tt, op bench) takes 10% of its
+signal current from the cascode's 20 ohm (14% at fast_hot), and the new
+drain node lags M4's current by about 13 degrees at 1 GHz. M1's term of F - 1
+rose from 0.41 to 0.48 at 40 MHz and from 0.43 to 0.50 at 1 GHz (tt,
+noise bench's device shares). The capacitance on the gates costs as much NF
+as on the pin, since it lowers the coupling ratios k1 and k4. M4's Miller
+current is a shunt feedback from csp, where M1's noise appears, to the gate,
+so removing it takes from the CS stage's noise gain as much as from the
+pin's load; the model carries this feedback as kappa4. Narrowing M2 with the
+cascode to raise Rin (27 um to 24, 21 and 18 um) gave 0.04, 0.08 and 0.12 dB
+of NF for 2.4, 4.5 and 6.5 dB of S11 (schematic, slow_hot, with the pad).
+None was kept. The pad rows keep the specification's limits and are met except
+the low-gain NF, which misses at bare pins too; the 4.3 dB budget and the
+stretch row stay open in ``signoff/pending``.
+
+Supply conductance negative with fast devices and high resistors
+----------------------------------------------------------------
+
+``make crossings`` on the whole LNA extracted (commit a288329) met every row
+at seven of the nine crossings, but at ff, 1.98 V with resistors and
+capacitors high the real part of the supply admittance is -33.8 mS at 85 C
+and -12.5 mS at -40 C, between about 3 and 60 MHz, and the 100 nH feed rings
+at 876 and 900 mV. Holding the RL2 centre at AC ground (the held bench, 1 mF
+through 1 mohm) brings 85 C to +6.1 mS but leaves -6.5 mS at -40 C. There
+are two causes:
+
+- At 85 C the shunt's amplifier has lost its load. With M4's current low
+  (high resistors lower the constant-gm reference), Vsg4 is small and the
+  centre sits at 1.15 V, so the replica XMCR, whose source is the centre and
+  whose body is vss, needs about 0.8 V of gate voltage, and its current
+  source XMPC is left 50 mV. XMCR then carries 6.6 uA instead of about 20 uA,
+  XMC follows at 78 uA, and XML, which carries more than that, pulls x to
+  1.89 V and leaves the triode region only through x's swing (op of the
+  schematic). The peak shunt loop gain falls from about 30 to 11 dB (loops
+  bench).
+- At -40 C the shunt works (29.8 dB), but with the centre held ideally,
+  RL2's common-mode voltage from M4's source ripple still reaches the pin
+  through the M2 gates (C2) and the M5 gates (C5): holding either at AC
+  ground gives +55 and +67 mS, holding the M4 gates to vdd +45 mS (held
+  bench, extracted).
+
+Three attempts on the schematic at the two crossings (supply bench, lowest
+real part from 1 MHz to 5 GHz, -41.6 and -20.7 mS as the design stands):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - 85 C (mS)
+     - -40 C (mS)
+   * - XMC and XMCR with their bodies on their sources (an isolated p-well
+       in a deep n-well), which takes the body effect off the replica
+     - -12.2
+     - -21.0
+   * - XMC and XMCR at L = 0.15 and 0.2 um instead of 0.3 um
+     - -19.0 and -34.4
+     - -32.3 and -23.7
+   * - XRL at 15, 20 and 30 um instead of 10 um, for more shunt gain
+     - -9.6 to -19.3, with XMC and XMCR on isolated bodies
+     - -20.1 to -22.0
+
+The isolated bodies mend the first cause and keep every corner positive
+(+18.3 mS at fast_cold at least, schematic), but the second cause is not in
+the shunt, and a common-mode-only hold on the CS outputs or the M2 and M5
+gates costs current or differential bandwidth, as the review of the common
+mode (R2) works through. Neither was drawn. The case stays listed in
+``signoff/pending`` with these figures.
