@@ -635,9 +635,12 @@ real part from 1 MHz to 5 GHz, -41.6 and -20.7 mS as the design stands):
    * - XMC and XMCR at L = 0.15 and 0.2 um instead of 0.3 um
      - -19.0 and -34.4
      - -32.3 and -23.7
-   * - XRL at 15, 20 and 30 um instead of 10 um, for more shunt gain
-     - -9.6 to -19.3, with XMC and XMCR on isolated bodies
-     - -20.1 to -22.0
+   * - XRL at 15, 20 and 30 um instead of 10 um, for more shunt gain, with
+       XMC and XMCR as the kit's low-threshold NMOS, which the specification's
+       device list leaves out (run only to see the gain's effect; with 10 um
+       they gave -7.9 and -20.7 mS)
+     - -9.6, -12.9 and -19.3
+     - -20.1, -20.2 and -22.0
 
 The isolated bodies mend the first cause and keep every corner positive
 (+18.3 mS at fast_cold at least, schematic), but the second cause is not in
