@@ -70,11 +70,12 @@ plots: setup layout
 	  --samples 0 --out build/plots/model 2>&1 | tee build/plots/model.log
 	$(PYTHON) scripts/plot_model.py
 
-# doc/datasheet_rows.rst from the last make signoff, committed with this generator
+# doc/datasheet_rows.rst and doc/datasheet_pad.rst from the last make signoff, committed with this generator
 datasheet: setup
 	$(PYTHON) scripts/datasheet.py
 
-# short benches at the crossings of the specification's ranges, outside CI
+# short benches at the crossings of the specification's ranges, outside CI; doc/crossings.rst,
+# committed with this generator
 crossings: setup layout
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) scripts/crossings.py
 

@@ -93,6 +93,11 @@ Operating conditions
    * - Supply network
      - any passive network with no resonance of over 30 ohm from 10 kHz to
        300 kHz (see Supply below)
+   * - Pad and ESD on each input pin
+     - up to 0.4 pF to vss (the SoC's bond pad and ESD devices, which are not
+       part of the IP); every row below holds with it as at bare pins, except
+       the low-gain NF, which misses its own 5.0 dB at bare pins too (rows
+       ending in _pad, and Pad below)
 
 Performance
 -----------
@@ -163,6 +168,28 @@ the input with 0.1 pC and reads the outputs over the last 100 ns of 600 ns.
    * - 100 nH, 1 ohm
      - kick_feed100
      - 0.0047 mV (fast_hot)
+
+These figures hold at the five corners. At the crossings of the
+specification's ranges run by ``make crossings`` (commit a288329, whole LNA
+extracted), one case breaks them: with fast devices at 1.98 V and resistors and
+capacitors at their high corner, the real part is negative from about 3 to
+60 MHz, -33.8 mS at 85 C and -12.5 mS at -40 C, and the 100 nH feed rings at
+876 and 900 mV, so the LNA oscillates there with that feed. The other seven
+crossings are positive, +9.7 mS at least (fs, 1.62 V, 85 C). This case is
+open (Open items below).
+
+Pad
+---
+
+In the SoC each input pin carries the pad ring's bond pad and ESD devices.
+The IP's budget for them is 0.4 pF a pin to vss, and rows ending in ``_pad``
+in the table above hold the specification's limits with it at every corner.
+The gain and bandwidth rows are taken from the pin voltage, as the
+specification defines them, so the pad does not move them; NF, S11 and K are
+referred to the source and do move. The table below compares the two at the
+corner where each is worst (make signoff run named above).
+
+.. include:: datasheet_pad.rst
 
 Gain step
 ---------
@@ -292,4 +319,10 @@ These figures are open and listed in ``signoff/pending``:
   near 50 kHz, fast_cold), outside the 1 MHz to 5 GHz of its row.
 - NF at tt misses the 3.0 dB stretch row, and the common-mode conversion
   misses the -30 dB stretch row.
-- The low-gain NF misses its 5.0 dB target at slow_hot and fast_hot.
+- The low-gain NF misses its 5.0 dB target at slow_hot and fast_hot, and
+  with the pad too.
+- With 0.4 pF of pad, NF at slow_hot and 1 GHz meets the 4.5 dB row but not
+  the 4.3 dB that the design budgets for the pad.
+- At the crossing of fast devices, 1.98 V and high resistors and capacitors
+  the supply conductance is negative from about 3 to 60 MHz, and a 100 nH
+  feed makes the LNA oscillate (Supply above).

@@ -787,6 +787,95 @@ schematic), because the switch drivers are the only new path from vdd and
 they are static. With the drivers it is 2.3 uA with gain_low high at
 fast_hot (off_low bench, whole LNA extracted).
 
+Pins and the pad
+----------------
+
+In the SoC each input pin also carries a bond pad and the pad ring's ESD
+devices. Architecture revision 4 budgets 0.4 pF a pin to vss for them (a bare
+pad of about 0.1 pF and a dual diode for 2 kV HBM of about 0.3 pF). The
+fixture puts cpin from each pin to vss, 0 by default, so that the
+specification's rows stand at bare pins as it states them, and own rows hold
+the same limits with cpin = 0.4 pF at every corner: gain, f_high, f_low,
+peaking, NF, S11 and K in full gain, and the step, its flatness, f_high,
+f_low, peaking, NF, S11 and K in low gain. The ac benches give gain and
+bandwidth from the pin voltage to the output, as the specification defines
+them, so the pad does not move those figures; it moves NF, S11 and K, which
+are referred to the source.
+
+What loads each pin
+~~~~~~~~~~~~~~~~~~~
+
+One pin at tt. The device capacitances are from the op bench on the
+schematic (``make op CORNER=tt``), the wiring and plate parasitics from the
+extracted netlist of the whole LNA that the benches use, and A and the
+coupling ratios k1 and k4 from the ac bench on that netlist (A = 7.0,
+k1 = 0.835, k4 = 0.880 at 500 MHz). The op run was made on commit 11d711a and
+the others on a288329, whose circuits are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - How it reaches the pin
+     - pF a pin
+   * - M1's gate, 1.95 pF with overlaps, and its gate-drain capacitance,
+       165 fF, which M3 keeps from being multiplied
+     - through C1 (11.4 pF drawn, 0.5 pF of parallel fringe): C1 (1 - k1)
+     - 1.97
+   * - M4's gate, 1.38 pF with overlaps
+     - through C4 (15.0 pF drawn, 0.7 pF of fringe)
+     - 1.15
+   * - M4's gate-drain capacitance, 110 fF (85 fF of it overlap), across
+       which csp swings by 1 + A = 8.0
+     - through C4, as the Miller part of C4 (1 - k4), which is 1.88 pF
+       with the gate's part
+     - 0.73
+   * - M2's gate-source capacitance, 44 fF, which the gate boost moves
+       against the source by about 1 + A, and its source junction, 14 fF
+     - directly, M2's source is the pin
+     - 0.37
+   * - the bottom plates of C1 and C4 (13000 um2 of metal 3) and the pin's
+       wiring, to vss
+     - directly (extracted)
+     - 0.22
+   * - wiring to other nets (M2's gate, cgp, the other pin, csp)
+     - directly (extracted)
+     - 0.01
+   * - sum
+     -
+     - 4.45
+
+The source sees less than this sum above about 100 MHz: M2's input
+conductance gm2 (1 + A) takes A's phase, which leads at 40 MHz and lags from
+a few hundred MHz on, so the capacitance read from the sparam bench's
+admittance at tt is 5.6 pF at 40 MHz, 2.1 pF at 500 MHz and 2.3 pF at
+1 GHz, with Rin 36.8, 37.7 and 42.2 ohm (single-ended equivalents of the
+differential admittance, commit a288329).
+
+What the capacitance costs
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pure shunt capacitance at the pin costs NF at the top of the band, because
+it takes signal current from the source before the CS stage, whose noise is
+not cancelled. At slow_hot and 1 GHz on the extraction, NF is 4.30 dB at
+bare pins, 4.49 dB with 0.4 pF, and 4.00 dB with -0.7 pF (a negative cpin,
+for scale only; noise bench, commit a288329).
+
+The LNA's own pin capacitance does not behave so. Most of it is gate
+capacitance behind C1 and C4, which moving to another node would only
+lower the coupling ratios, and M4's Miller part is a shunt feedback from
+csp, where the CS stage's own noise appears, to its gate: taking it away
+raises the CS noise as much as it unloads the pin. Three attempts at it,
+each run at no extra current, are in the design failures (Pad budget: NF
+with the pad over its 4.3 dB budget): a PMOS cascode over M4 took 0.76 pF
+off each pin and gave 2.9 dB of S11 with the pad at slow_hot, but NF rose
+by 0.05 to 0.08 dB, since M4's own output resistance at the cascode's lower
+drain voltage takes a tenth of its signal current and the new drain node
+lags at 1 GHz. Turning C1 and C4 over moved their plates' 0.2 pF onto the
+gates and left NF and S11 where they were. Neutralising M4's gate-drain
+capacitance gave up to 3.9 dB of S11 and 0.025 dB more NF. None was kept,
+so the LNA carries the pad on the design as it was.
+
 Transient benches
 -----------------
 
@@ -911,46 +1000,31 @@ conductance, which was open at every corner too. NF is highest at the hot
 crossings (4.18 dB at fs, 1.62 V and 85 C), and f_high lowest with fast
 devices and high resistors at 85 C (1.53 GHz).
 
-With the shunt, ``make crossings`` (now with the kick_feed100, supply and loops
-benches too) was run on the whole LNA extracted and stopped after three of the
-nine crossings, because each took about 25 minutes. The other six were not
-rerun. At the three, every row is met:
+With the shunt and the gain step, ``make crossings`` ran all nine crossings
+on the whole LNA extracted, with the ac, ac_low, noise, noise_low, sparam,
+kick, kick_feed, kick_feed100, supply and loops benches, and the rows that
+carry the 0.4 pF pad again with it (commit a288329, about 13 minutes with five
+crossings at a time). Its table is the Crossings document beside this one,
+generated by the script. Every row is met at seven crossings but the low-gain
+NF rows, which are listed at the corners too: low-gain NF is 5.03 dB at fs,
+1.62 V and 85 C and 5.06 dB at ss, 1.62 V and 85 C with low resistors, and
+5.14 to 5.22 dB with the pad at three crossings. NF in full gain is highest at
+fs, 1.62 V and 85 C (4.18 dB, 4.37 dB with the pad), and f_high lowest at ff,
+1.98 V and 85 C with high resistors (1.45 GHz).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - NF max (dB)
-     - f_high (GHz)
-     - Supply conductance (mS)
-     - Shunt loop margin (deg)
-     - M4 loop margin (deg)
-     - Ringing, 100 nH feed (mV)
-   * - sf_1v62_hot
-     - 4.156
-     - 1.600
-     - 33.3
-     - 62.7
-     - 67.8
-     - 0.0047
-   * - sf_1v98_cold
-     - 2.728
-     - 1.631
-     - 12.0
-     - 61.5
-     - 64.1
-     - 0.0098
-   * - fs_1v62_hot
-     - 4.202
-     - 1.589
-     - 4.1
-     - 92.2
-     - 83.8
-     - 0.0073
-
-The supply conductance has the least room at fs, 1.62 V and 85 C (+4.1 mS),
-far less than at any of the five corners (+21.8 mS at least), so the crossings
-still to run are a risk for that row.
+At ff, 1.98 V with high resistors and capacitors the supply conductance is
+negative between about 3 and 60 MHz, -33.8 mS at 85 C and -12.5 mS at -40 C,
+and the 100 nH feed rings at 876 and 900 mV: the LNA oscillates there with
+that feed. Two causes were found with the held bench and the op of the
+schematic. At 85 C the shunt's replica XMCR, whose source is the RL2 centre
+at 1.15 V and whose body is vss, leaves its current source 50 mV, so XMC's
+current falls and XML pulls x to the rail; the shunt's loop gain falls from
+about 30 to 11 dB. At -40 C the shunt works, but with the centre held at AC
+ground RL2's common-mode voltage still reaches the pin through the M2 and M5
+gates (-6.5 mS with a 1 mohm hold). Three attempts on the schematic are in
+the design failures (Supply conductance negative with fast devices and high
+resistors); isolating XMC's and XMCR's bodies mends the first cause, but not
+the second, and none was drawn. The case is listed in ``signoff/pending``.
 
 The table from the run before the shunt:
 

@@ -305,3 +305,56 @@ commit 33ef9df, at the five corners on the whole LNA extracted.
        and the model's low-gain NF (own row model_nf_low)
      - Open. 5.12 dB at slow_hot (1 GHz) and 5.22 dB at fast_hot (40 MHz),
        listed in ``signoff/pending`` after three attempts.
+
+Review of revision 4 (pins and noise)
+-------------------------------------
+
+One reader who had no part in the plan read architecture revision 4 against the
+specification and the design as built, by hand calculation only. The common-mode
+findings (R2, m2, m3) are not yet worked; these are the findings on the pins and
+the noise, with figures from the ``make signoff`` run named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 14 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - A 0.4 pF pad a pin fails S11 and NF at slow_hot and 1 GHz (about
+       -7.7 dB and 4.55 dB predicted), and the current left cannot buy them
+       back.
+     - serious
+     - The fixture carries the pad (cpin), and own rows hold the
+       specification's limits with 0.4 pF in both gain modes. The pin's own
+       capacitance was attacked three ways at no extra current (a cascode
+       over M4, C1 and C4 turned over, M4 neutralised): each gave S11 but
+       none gave NF, since M4's Miller part is a feedback that the CS stage's
+       noise needs too. None was kept (design failures, Pad budget).
+     - ac, noise and sparam benches and their low-gain decks with
+       cpin = 0.4 pF at every corner (rows gain_pad to k_low_pad), the table
+       of what loads each pin (design notes, Pins and the pad), and make
+       crossings with the pad
+     - S11 with the pad met, NF with the pad met against 4.5 dB; the 4.3 dB
+       budget is open (see the datasheet's rows and ``signoff/pending``).
+   * - R3
+     - Low-gain NF at slow_hot and 1 GHz has no margin, and fails with the
+       pad (5.15 dB predicted).
+     - serious
+     - The pad rows include low gain. No change at no extra current reached
+       5.0 dB: the cascode over M4 took 0.04 dB off it with the pad
+       (schematic, slow_hot), and the other two attempts were run in full
+       gain only.
+     - noise_low bench with and without the pad at every corner (rows nf_low
+       and nf_low_pad)
+     - Open, both rows listed in ``signoff/pending``.
+   * - m1
+     - 3.0 dB at tt at 40 MHz and 1 GHz does not fit the power left.
+     - minor (stretch row)
+     - None; neither current nor pin capacitance is spent on it.
+     - noise bench at tt (stretch row nf_typical)
+     - Printed, missed; the three attempts moved it by +0.005 to +0.05 dB.
