@@ -102,7 +102,7 @@ Operating conditions
 Performance
 -----------
 
-Every figure below is from one run of ``make signoff`` on commit 0b74787 over the five corners
+Every figure below is from one run of ``make signoff`` on commit c6af648 over the five corners
 of the specification (tt, slow_hot, slow_cold, fast_cold and fast_hot), on the
 whole LNA drawn and extracted (capacitance only) unless the table says
 otherwise. "model" marks a figure of the Python model, whose parameters come

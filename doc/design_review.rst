@@ -312,7 +312,7 @@ Review of revision 4 (pins and noise)
 One reader who had no part in the plan read architecture revision 4 against the
 specification and the design as built, by hand calculation only. The common-mode
 findings (R2, m2, m3) are not yet worked; these are the findings on the pins and
-the noise, with figures from the ``make signoff`` run named in the datasheet.
+the noise, with figures from ``make signoff`` on commit c6af648.
 
 .. list-table::
    :header-rows: 1
@@ -339,8 +339,9 @@ the noise, with figures from the ``make signoff`` run named in the datasheet.
        cpin = 0.4 pF at every corner (rows gain_pad to k_low_pad), the table
        of what loads each pin (design notes, Pins and the pad), and make
        crossings with the pad
-     - S11 with the pad met, NF with the pad met against 4.5 dB; the 4.3 dB
-       budget is open (see the datasheet's rows and ``signoff/pending``).
+     - Met with the pad at every corner: S11 -8.62 dB at worst and NF
+       4.49 dB at worst, both at slow_hot, against -7.7 and 4.55 dB
+       predicted. The 4.3 dB budget is open in ``signoff/pending``.
    * - R3
      - Low-gain NF at slow_hot and 1 GHz has no margin, and fails with the
        pad (5.15 dB predicted).
@@ -351,10 +352,13 @@ the noise, with figures from the ``make signoff`` run named in the datasheet.
        gain only.
      - noise_low bench with and without the pad at every corner (rows nf_low
        and nf_low_pad)
-     - Open, both rows listed in ``signoff/pending``.
+     - Open: 5.12 dB at bare pins and 5.30 dB with the pad at slow_hot (and
+       5.22 dB at fast_hot at bare pins), both rows listed in
+       ``signoff/pending``.
    * - m1
      - 3.0 dB at tt at 40 MHz and 1 GHz does not fit the power left.
      - minor (stretch row)
      - None; neither current nor pin capacitance is spent on it.
      - noise bench at tt (stretch row nf_typical)
-     - Printed, missed; the three attempts moved it by +0.005 to +0.05 dB.
+     - Printed, missed: 3.49 dB at 1 GHz, 3.65 dB with the pad. The three
+       attempts moved it by +0.005 to +0.05 dB.

@@ -43,7 +43,7 @@ is described in `doc/design.rst`, the review findings and their status in
 ## Results
 
 Every figure below is from one run of `make signoff` (`signoff run` on each
-configuration in `signoff/`) on commit 0b74787, over the five corners tt,
+configuration in `signoff/`) on commit c6af648, over the five corners tt,
 slow_hot, slow_cold, fast_cold and fast_hot, on the whole LNA drawn and
 extracted (capacitance only). Rows of the specification at tt alone say so,
 and rows over mismatch are the 30 fixed-seed samples at tt. The model rows
@@ -57,6 +57,9 @@ compare the Python model with `.noise` on the same extracted netlist.
 | gain peaking, 10 MHz to 10 GHz | 1 dB max | 0.87 dB (slow_hot) | 0.73 dB (slow_hot) |
 | NF, 40 MHz to 1 GHz | 4.5 dB max (low gain 5.0 dB, own row) | 4.30 dB (slow_hot) | 5.22 dB (fast_hot), missed |
 | NF at tt | 3.0 dB max (stretch) | 3.49 dB, missed | 4.16 dB |
+| NF at slow_hot, bare pins and with 0.4 pF of pad a pin | 4.5 dB max (low gain 5.0 dB) | 4.30 dB, 4.49 dB with the pad | 5.12 dB, 5.30 dB with the pad, missed |
+| NF at tt, bare pins and with 0.4 pF of pad a pin | 3.0 dB max (stretch) | 3.49 dB, 3.65 dB with the pad | 4.16 dB, 4.31 dB with the pad |
+| differential S11 with 0.4 pF of pad a pin (own rows) | -8 dB max | -8.62 dB (slow_hot) | -8.63 dB (fast_hot) |
 | differential S11, 40 MHz to 1 GHz | -8 dB max | -9.64 dB (slow_hot) | -9.65 dB (fast_hot) |
 | Rollett K, 10 MHz to 10 GHz | 1 min | 84 (slow_cold) | 127 (tt) |
 | IIP3, 450 and 460 MHz tones | -12 dBm min | -7.9 dBm (tt only) | -8.2 dBm (tt only) |
@@ -93,8 +96,22 @@ compare the Python model with `.noise` on the same extracted netlist.
 
 The low-gain NF misses the design's 5.0 dB target at slow_hot (5.12 dB, at
 1 GHz) and fast_hot (5.22 dB, at 40 MHz), and its row is open in
-`signoff/pending` after three attempts. `doc/design.rst` (Gain step) has
+`signoff/pending` after three attempts. The design notes (Gain step) have
 both modes at every corner.
+
+In the SoC each input pin also carries a bond pad and ESD devices. The IP's
+budget for them is 0.4 pF a pin, and own rows (ending in `_pad`) hold the
+specification's limits with it at every corner. Every one is met but the
+low-gain NF, which misses at bare pins too. NF with the pad at slow_hot meets
+the 4.5 dB row but not the 4.3 dB that the design budgets for the pad; three
+attempts at the pins' own capacitance are in the design failures.
+
+At one crossing of the specification's ranges that the five corners leave out
+(fast devices at 1.98 V with high resistors and capacitors, `make crossings`
+on commit a288329) the supply conductance is negative from about 3 to 60 MHz
+(-33.8 mS at 85 C) and a 100 nH supply feed makes the LNA oscillate. This is
+open in `signoff/pending`; the other crossings meet every row but the
+low-gain NF.
 
 The whole LNA is 284,144 um2 (lna.area_um2), of which the core is
 184,205 um2 (lna_core.area_um2) and the bias block 44,036 um2. Each of the
