@@ -170,7 +170,7 @@ the input with 0.1 pC and reads the outputs over the last 100 ns of 600 ns.
      - 0.0047 mV (fast_hot)
 
 These figures hold at the five corners. At the crossings of the
-specification's ranges run by ``make crossings`` (commit a288329, whole LNA
+specification's ranges run by ``make crossings`` (commits a288329 and fb0eba5, whole LNA
 extracted), one case breaks them: with fast devices at 1.98 V and resistors and
 capacitors at their high corner, the real part is negative from about 3 to
 60 MHz, -33.8 mS at 85 C and -12.5 mS at -40 C, and the 100 nH feed rings at

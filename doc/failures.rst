@@ -596,7 +596,8 @@ stretch row stay open in ``signoff/pending``.
 Supply conductance negative with fast devices and high resistors
 ----------------------------------------------------------------
 
-``make crossings`` on the whole LNA extracted (commit a288329) met every row
+``make crossings`` on the whole LNA extracted (commits a288329 and fb0eba5,
+the same table) met every row
 at seven of the nine crossings, but at ff, 1.98 V with resistors and
 capacitors high the real part of the supply admittance is -33.8 mS at 85 C
 and -12.5 mS at -40 C, between about 3 and 60 MHz, and the 100 nH feed rings

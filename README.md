@@ -108,7 +108,7 @@ attempts at the pins' own capacitance are in the design failures.
 
 At one crossing of the specification's ranges that the five corners leave out
 (fast devices at 1.98 V with high resistors and capacitors, `make crossings`
-on commit a288329) the supply conductance is negative from about 3 to 60 MHz
+on commits a288329 and fb0eba5) the supply conductance is negative from about 3 to 60 MHz
 (-33.8 mS at 85 C) and a 100 nH supply feed makes the LNA oscillate. This is
 open in `signoff/pending`; the other crossings meet every row but the
 low-gain NF.
