@@ -252,14 +252,13 @@ Linearity over frequency and level
 
 IIP3 is held to the specification only at tt for tones at 450 and 460 MHz.
 The sweeps below cover every corner and the band. They take too long for CI
-and are made by ``make sweeps``, which writes the table. They were made before
-the shunt, which lowered the output stage's current by about 20%. The sign-off
-run's IIP3 at tt is now -7.9 dBm against -6.6 dBm in the sweeps, so the figures
-below read about 1.3 dB high until ``make sweeps`` is run again. The gain step
-moved the output stage too (Rout from 40 to 60 ohm).
+and are made by ``make sweeps``, which writes the table. They were run again
+on the design with the shunt and the gain step, in full gain, and their IIP3
+at tt and 450 MHz (-7.88 dBm) agrees with the sign-off run's (-7.9 dBm).
 
 IIP3 is lowest at slow_cold, where it falls under the -12 dBm of the
-specification's tt row (-13.2 dBm at 100 MHz, -11.9 dBm at 450 MHz). There
+specification's tt row at every tone (-14.1 dBm at 100 MHz, -13.1 dBm at
+450 MHz and -12.6 dBm at 900 MHz). There
 the bias draws the least current for the same transconductance, 11.5 mA in
 all against 19.6 mA at tt, so every device runs at a smaller overdrive. A
 system that needs -12 dBm over temperature must allow for this.

@@ -173,7 +173,7 @@ def document(record, sweeps, results, netlists, corners):
     )
     text += paragraph(
         f"The tables were made by ``{record['command']}`` on {state}, in {record['seconds'] / 60:.1f} minutes",
-        f"with two simulations at a time. {failed} of {len(iip3_rows) + len(p1db_rows)} points failed.",
+        f"with {record['jobs']} simulations at a time. {failed} of {len(iip3_rows) + len(p1db_rows)} points failed.",
     )
     text += ["IIP3", "~~~~", ""]
     text += paragraph(
@@ -237,12 +237,16 @@ def main():
         if not record_path.is_file():
             raise SystemExit(f"sweeps: {record_path} not found, so there is no run to write the table from")
         record = json.loads(record_path.read_text())
+        if "jobs" not in record:
+            raise SystemExit(f"sweeps: {record_path} does not say how many simulations ran at a time")
         outputs = {}
         for sweep, corner in jobs:
             log = out / sweep.bench / f"{corner}.log"
             stdout = log.read_text() if log.is_file() else ""
             outputs[sweep.bench, corner] = ("unknown, rewritten from the log", stdout, log)
     else:
+        # the sources as the runs find them, before any of them starts
+        state = source_state()
         start = time.monotonic()
         with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
             runs = {(sweep.bench, corner): pool.submit(run, sweep, corner, out) for sweep, corner in jobs}
@@ -253,8 +257,9 @@ def main():
             print(f"{sweep.bench} at {corner}: {seconds / 60:.1f} min, exit {returncode}", flush=True)
         record = {
             "command": " ".join(["python3", "scripts/sweeps.py"] + sys.argv[1:]),
-            "state": source_state(),
+            "state": state,
             "seconds": time.monotonic() - start,
+            "jobs": options.jobs,
         }
         (out / "run.json").write_text(json.dumps(record, indent=1) + "\n")
 
