@@ -269,7 +269,7 @@ Model
 -----
 
 ``pigwide/model.py`` gives the gain, noise factor and cancellation residual
-from the design's equations (``doc/design.rst``, Model). Its parameters come
+from the design's equations (the design notes, Model). Its parameters come
 from operating-point, AC and noise runs of the extracted netlist at each
 corner, made by the model bench. At 500 MHz its NF is within 0.13 dB of
 ``.noise`` at every corner in full gain and within 0.11 dB in low gain

@@ -291,7 +291,7 @@ shunt:
   the rest and sets the DC level of x. We first tried a resistor from x to
   XMC's gate as the bias, and the loop gain of that bias moved the amplifier's
   lower corner up to about 330 kHz, beside the M4 loop's crossover
-  (``doc/failures.rst``).
+  (the design failures).
 
 Only about vdd - Vsg4 (0.87 V at fast_hot, 1.1 V at slow_cold) is left above
 the centre for XMC and its load, which is why the amplifier is a common-gate
@@ -300,7 +300,7 @@ stage with its gate apart from the stack.
 Two loops now act on the centre. Below about 70 kHz the M4 loop holds it, and
 above about 100 kHz the shunt does. The shunt's lower corner (500 kohm with
 XCS) is placed near the M4 loop's corner, which keeps both loops' margins
-(``doc/failures.rst``), but the supply pin is not passive where they hand over
+(the design failures), but the supply pin is not passive where they hand over
 (below). At the top the loop crosses over near 300 to 500 MHz, where the
 amplifier has rolled off, and 10 ohm (XRZ1 to XRZ10) in series with the
 centre decoupling damps it. The decoupling is now an accumulation-mode PMOS
@@ -551,7 +551,7 @@ The shunt's lower corner was moved down and up, the M4 loop was made ten times
 faster, and the M4 gates and the shunt's amplifier load were given vdd
 references. The best, the shunt's corner ten times lower with RB4 at 15 kohm,
 reached -5.6 mS at tt and -7.3 mS at fast_cold on the schematic, at the held
-centre's figure, and none was kept (``doc/failures.rst``). The design is
+centre's figure, and none was kept (the design failures). The design is
 therefore unchanged, the supply_conductance rows keep their band from 1 MHz,
 and ``signoff/pending`` lists the band below it. The datasheet gives the supply
 network rule that this leaves.
@@ -706,7 +706,7 @@ that term. It brought the low-gain NF at slow_hot from 5.33 to 5.10 dB and the
 full-gain NF from 4.35 to 4.29 dB, and cost f_high at slow_hot, which went
 from 1.35 to 1.28 GHz (all on the whole LNA extracted). The low-gain NF still
 misses its 5.0 dB target at slow_hot (1 GHz) and at fast_hot (40 MHz, where
-M5's flicker noise is doubled). ``doc/failures.rst`` records the attempts.
+M5's flicker noise is doubled). The design failures record the attempts.
 
 These figures are from one run of ``make signoff`` on commit 33ef9df, with
 the drivers, on the whole LNA extracted (ac, ac_low and noise_low benches).

@@ -70,9 +70,9 @@ First review
        and run for the settling that its figure needs, separate 600 ns kick
        benches, IIP3 from one beat at two levels, noise on the band only.
      - each bench timed in one ``make signoff`` (README), each changed deck
-       against the one before at tt (``doc/design.rst``, Transient benches)
+       against the one before at tt (the design notes, Transient benches)
      - Met. The extracted LNA made the transient benches slow (see
-       ``doc/failures.rst``). On commit 5827606, with the gain step, the
+       the design failures). On commit 5827606, with the gain step, the
        four configurations took 13 minutes and 70 CPU minutes on 8 cores,
        against 119 CPU minutes for the decks of e80bfc2 without it, and the
        longest run (gain_change) 2.8 minutes.
@@ -167,7 +167,7 @@ Review of the first design
        (own row supply_conductance, 0 S at least), loops bench for the two
        loops whose decoupling moved
      - Met. Four attempts without a shunt are recorded in
-       ``doc/failures.rst``, and the active shunt (S1 to S6) brought the
+       the design failures, and the active shunt (S1 to S6) brought the
        lowest conductance from -444 mS to +21.8 mS (fast_cold).
    * - T3
      - NF 4.22 dB and f_high 1.38 GHz at slow_hot leave little for
@@ -300,7 +300,7 @@ commit 33ef9df, at the five corners on the whole LNA extracted.
      - Low-gain NF at slow_hot and 1 GHz has no margin against 5.0 dB.
      - serious
      - Rout raised from 40 to 60 ohm at no extra current. A wider M5 was
-       tried and not kept (``doc/failures.rst``).
+       tried and not kept (the design failures).
      - noise_low bench at every corner (own row nf_low, 5.0 dB at most),
        and the model's low-gain NF (own row model_nf_low)
      - Open. 5.12 dB at slow_hot (1 GHz) and 5.22 dB at fast_hot (40 MHz),

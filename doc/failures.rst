@@ -152,7 +152,7 @@ of the supply admittance to zero or above:
   from -0.38 S to -0.34 S.
 
 The row was left open after these attempts. The active shunt at the RL2
-centre described in ``doc/design.rst`` (Supply port) closed it, after the
+centre described in the design notes (Supply port) closed it, after the
 failures below.
 
 f_high below the limit after extraction
@@ -321,7 +321,7 @@ a few microhenries and a microfarad, resonating there with a Q of 30, has a
 resonant impedance of 50 to 100 ohm, more than the 39 ohm that -25.4 mS
 stands, and would oscillate with it.
 
-Held-node runs (``doc/design.rst``, Supply port) traced it to the RL2 centre
+Held-node runs (the design notes, Supply port) traced it to the RL2 centre
 being held while the M4 gates sit at the pins' potential. Below the RB4 and C4
 corner the M4 gates follow the centre, and above it C4 holds them to the pins,
 so wherever the shunt holds the centre, a ripple v drives gm4 v into csp and
@@ -465,7 +465,7 @@ the M5 gates by 8 to 11 mV through the segment's gate-source capacitance,
 which RB5 lets recover only over about a microsecond.
 
 The switches now have strong drivers, and a MIM from gain_low_b to each M5
-gate puts the kicked charge back (``doc/design.rst``, Gain step). The runs on
+gate puts the kicked charge back (the design notes, Gain step). The runs on
 the way, each the worst of the two directions of the gain_change bench:
 
 .. list-table::
@@ -529,7 +529,7 @@ the iip3 run at tt did not finish within signoff's 30 minutes for one run, and
 the whole CI took 47 minutes and 324 CPU minutes. Every transient deck was
 stepped at 10 to 50 ps whatever it carried, and the IIP3 deck ran two 600 ns
 transients. The decks are now stepped by the fastest signal that each carries
-and run for the settling that their figures need (``doc/design.rst``,
+and run for the settling that their figures need (the design notes,
 Transient benches). The noise post also grouped the extraction's 14000 noise
 vectors into devices by comparing every pair, 15 s a run over 35 runs. It now
 looks up each name's prefixes, and the shares are taken at 40 MHz and 1 GHz

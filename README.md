@@ -24,10 +24,12 @@ cancels the common-gate noise when RL1 = A Rs.
 The whole LNA is drawn: the core (lna_cg, lna_cs and lna_out) as one cell,
 lna_core, the bias block as lna_bias, and the top cell lna from both. The IP
 holds no logic (en and gain_low are static CMOS pins), so it has no logic testbench, flow or
-logic fault. The datasheet for integration is `doc/datasheet.rst`. The design
-is described in `doc/design.rst`, the review findings and their status in
-`doc/design_review.rst`, and the failures met on the way in
-`doc/failures.rst`.
+logic fault. The datasheet for integration is the pigwide LNA datasheet
+([doc/datasheet.rst](doc/datasheet.rst)). The design is described in the design
+notes, pigwide design ([doc/design.rst](doc/design.rst)), the review findings and
+their status in Design review findings
+([doc/design_review.rst](doc/design_review.rst)), and the failures met on the
+way in Design failures ([doc/failures.rst](doc/failures.rst)).
 
 ## Ports
 
@@ -129,10 +131,11 @@ row).
 
 The core holds an active shunt (`spice/lna_shunt.spice`) that holds the
 common-source pair's common mode at AC ground, so that the supply pin is a
-positive conductance from 1 MHz to 5 GHz at every corner. From about 15 kHz
-to 300 kHz it is still negative at four corners (-19.4 mS near 50 kHz,
-fast_cold), which `signoff/pending` lists. `doc/design.rst` (Supply port)
-explains the cause and the shunt.
+positive conductance from 1 MHz to 5 GHz at each of the five corners. From
+about 15 kHz to 300 kHz it is still negative at four corners (-19.4 mS near
+50 kHz, fast_cold), and at the crossing of fast devices, 1.98 V and high
+resistors it is negative from about 3 to 60 MHz; `signoff/pending` lists both.
+The design notes (Supply port) explain the cause and the shunt.
 
 The curves are from the ac, ac_low, noise and noise_low benches on the
 extracted LNA, plotted by `make plots`, and the layout by `make layout-plot`.
