@@ -52,13 +52,13 @@ print gm1_ms gm4_ms gm2_ms gm5_ms gm6_ms ro5_ohm ro6_ohm switch5_ohm switch6_ohm
 * what loads each pin (fF, one half): the gates behind C1 and C4, M4's gate-drain capacitance that
 * csp multiplies, and M2's source junction and gate-source capacitance, which the gate boost
 * multiplies. Intrinsic parts from BSIM4's cgg, cgd and cgs (magnitudes), overlaps from cgso and cgdo.
-let m1g = 1e15 * (@m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgg] + @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgso] + @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgdo])
-let m4g = 2e15 * (@m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgg] + @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgso] + @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgdo])
-let m4gd = 2e15 * (abs(@m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgd]) + @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgdo])
-let m1gd = 1e15 * (abs(@m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgd]) + @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgdo])
-let m2gs = 1e15 * (abs(@m.xlna.xcore.xcg.xm2p.msky130_fd_pr__nfet_01v8[cgs]) + @m.xlna.xcore.xcg.xm2p.msky130_fd_pr__nfet_01v8[cgso])
-let m2bs = 1e15 * @m.xlna.xcore.xcg.xm2p.msky130_fd_pr__nfet_01v8[capbs]
-let m4cgdo = 2e15 * @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgdo]
-print m1g m1gd m4g m4gd m4cgdo m2gs m2bs
+let m1_gate_ff = 1e15 * (@m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgg] + @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgso] + @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgdo])
+let m4_gate_ff = 2e15 * (@m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgg] + @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgso] + @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgdo])
+let m4_gd_ff = 2e15 * (abs(@m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgd]) + @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgdo])
+let m1_gd_ff = 1e15 * (abs(@m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgd]) + @m.xlna.xcore.xcs.xm1p.msky130_fd_pr__nfet_01v8[cgdo])
+let m2_gs_ff = 1e15 * (abs(@m.xlna.xcore.xcg.xm2p.msky130_fd_pr__nfet_01v8[cgs]) + @m.xlna.xcore.xcg.xm2p.msky130_fd_pr__nfet_01v8[cgso])
+let m2_bs_ff = 1e15 * @m.xlna.xcore.xcg.xm2p.msky130_fd_pr__nfet_01v8[capbs]
+let m4_gdo_ff = 2e15 * @m.xlna.xcore.xcs.xm4pa.msky130_fd_pr__pfet_01v8[cgdo]
+print m1_gate_ff m1_gd_ff m4_gate_ff m4_gd_ff m4_gdo_ff m2_gs_ff m2_bs_ff
 .endc
 .end

@@ -548,7 +548,9 @@ stretch row. The plan was to take capacitance of the LNA's own off the pins.
 For scale, a pure shunt capacitance does cost NF: a negative cpin of -0.7 pF
 (extracted, slow_hot) gives 4.00 dB in full gain and 4.84 dB in low gain,
 against 4.30 and 5.12 dB at bare pins. Three attempts at the LNA's own pin
-capacitance, each with no extra current:
+capacitance, each with no extra current, each run on a copy of the netlists of
+commit a288329 with the sparam and noise benches (``signoff sim``, ``--schematic``
+where the table says schematic):
 
 .. list-table::
    :header-rows: 1
@@ -620,8 +622,9 @@ are two causes:
   ground gives +55 and +67 mS, holding the M4 gates to vdd +45 mS (held
   bench, extracted).
 
-Three attempts on the schematic at the two crossings (supply bench, lowest
-real part from 1 MHz to 5 GHz, -41.6 and -20.7 mS as the design stands):
+Three attempts on the schematic at the two crossings, each on a copy of the
+netlists of commit a288329 (supply bench with ``--schematic``, lowest real part
+from 1 MHz to 5 GHz, -41.6 and -20.7 mS as the design stands):
 
 .. list-table::
    :header-rows: 1
