@@ -57,6 +57,9 @@ Pins
    * - en
      - input
      - 1.8 V CMOS level. High turns the LNA on, low leaves leakage only.
+       Each time en switches, the bias block's start-up node is driven
+       outside the rails for some tens of nanoseconds, and its start-up
+       devices then see more than 2.0 V.
    * - gain_low
      - input
      - 1.8 V CMOS level. High takes 6 dB off the gain, low (or tied to vss)
