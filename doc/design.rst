@@ -569,8 +569,11 @@ While en is low, lna_bias pulls vb_cs, vb_cg and vb_casc to vss and turns its
 core off, and a PMOS switch in lna_cs pulls the RL2 centre to vdd. M4 then has
 no gate drive, csp and csn sit at vdd so M6 is off, and M5 has no current to
 sink. vb_cg low also turns off the shunt's sink and its replicas, and with the
-centre at vdd the shunt amplifier has no current. The supply current is 2.4 uA
-or less at every corner (fast_hot, startup bench, whole LNA extracted).
+centre at vdd the shunt amplifier has no current. The supply current averaged
+15 to 30 us after en falls, before the outputs' coupling capacitors have
+discharged, is 2.661 uA at worst (fast_hot, startup bench, whole LNA
+extracted, ``make signoff`` on commit c6af648). The settled leakage at
+fast_hot is higher.
 
 When en rises, vb_cs rises through 100 kohm and 10 pF, so M1 turns on slower
 than the M4 loop can follow and csp never falls far below its working level.
@@ -781,11 +784,7 @@ F - 1) are twice their full-gain values, and that of Rout (0.18) is 4.7
 times, as 1/(1 - x)^2 above expects.
 
 The supply current falls from 19.4 to 16.8 mA at tt in low gain, 35.0 mW
-against 30.3 mW (op runs of the schematic). With en low the supply current
-is the same whichever level gain_low has (1.9 uA at fast_hot, op runs of the
-schematic), because the switch drivers are the only new path from vdd and
-they are static. With the drivers it is 2.3 uA with gain_low high at
-fast_hot (off_low bench, whole LNA extracted).
+against 30.3 mW (op runs of the schematic).
 
 Pins and the pad
 ----------------

@@ -131,7 +131,9 @@ Second review
        and vb_casc are pulled to vss in lna_bias.
      - startup bench, supply current with en low (own row off_current,
        10 uA at most)
-     - Met. 2.3 uA worst, at fast_hot.
+     - Met. 2.661 uA worst, at fast_hot, averaged 15 to 30 us after en
+       falls, before the outputs' coupling capacitors have discharged; the
+       settled leakage at fast_hot is higher.
 
 Review of the first design
 --------------------------
