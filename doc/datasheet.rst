@@ -63,7 +63,7 @@ Pins
    * - gain_low
      - input
      - 1.8 V CMOS level. High takes 6 dB off the gain, low (or tied to vss)
-       is full gain. It drives two inverters inside the IP, about 60 fF.
+       is full gain. It drives two inverters inside the IP.
    * - vdd
      - supply
      - 1.62 to 1.98 V.
