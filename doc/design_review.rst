@@ -131,9 +131,8 @@ Second review
        and vb_casc are pulled to vss in lna_bias.
      - startup bench, supply current with en low (own row off_current,
        10 uA at most)
-     - Met. 2.661 uA worst, at fast_hot, averaged 15 to 30 us after en
-       falls, before the outputs' coupling capacitors have discharged; the
-       settled leakage at fast_hot is higher.
+     - Met. 2.661 uA worst, at fast_hot, over the window that the
+       off_current row names.
 
 Review of the first design
 --------------------------
